@@ -1,85 +1,71 @@
-* Reset-dominant set-reset latch, Q = (S | Q) & RN
-.subckt seq_latch S RN Q QN VDD VSS
-Xgate QN S Q RN VDD VSS sg13g2_o21ai_1
-Xinv Q QN VDD VSS sg13g2_inv_1
-.ends seq_latch
+.subckt seq VDDA VSS NB PB RST RUN ZC1 ZC2 VALID S1 B1 T1 P1 C1 F1 S2 B2 T2 P2 C2 F2 LAT CYC
 
-* One integrator's transfer, requested by GO
-.subckt seq_transfer VDD VSS NB PB GO PRESET ZC S B T P C F DONE ACTIVE
-* SWITCH ORDER
-Xsample s_int GO T VDD VSS sg13g2_nor2_1
-Xsbuf S s_int VDD VSS sg13g2_buf_4
-Xbottom b_int T S VDD VSS sg13g2_nor2b_1
-Xbbuf B b_int VDD VSS sg13g2_buf_4
-Xbinv b_n B VDD VSS sg13g2_inv_1
-* T stays up until P, C and F are down, so an abort also releases the sinks first
-Xbusy pcf P C F VDD VSS sg13g2_or3_1
-Xtransfer t_n GO b_n T pcf VDD VSS sg13g2_a22oi_1
-Xtbuf T t_n VDD VSS sg13g2_inv_4
+* PHASE REQUESTS
+* request1 holds phase A and request2 phase B plus the decision. Each is a
+* NOR latch whose reset input wins.
+Xr1set request1_n RUN decide_n request1 VDDA VSS sg13g2_a21oi_1
+Xr1 request1 request2 RST request1_n VDDA VSS sg13g2_nor3_1
+Xr2set request2_n done T1 request2 VDDA VSS sg13g2_a21oi_1
+Xr2 request2 CYC RST request2_n VDDA VSS sg13g2_nor3_1
+
+* SWITCH ORDER OF INT1
+* S falls only once the shared engine is idle, B is S delayed, and T waits
+* for B low.
+Xs1 S1 request1 coarse_done_n T1 VDDA VSS sg13g2_a21oi_2 $ 100 fF of top-plate and hold switches
+Xb1 B1 S1 VDDA VSS sg13g2_buf_4 $ 150 fF of bottom-plate switches
+Xt1n t1_n B1 request1 VDDA VSS sg13g2_nand2b_1
+Xt1 T1 t1_n VDDA VSS sg13g2_inv_4 $ 150 fF of bottom-plate and Ci switches
+
+* SWITCH ORDER OF INT2
+* int2 leaves sampling only once int1 samples again and the engine is idle.
+Xidle2 idle2 coarse_done B1 VDDA VSS sg13g2_nor2b_1
+Xs2 S2 request2 idle2 T2 VDDA VSS sg13g2_a21oi_2 $ 100 fF
+Xb2 B2 S2 VDDA VSS sg13g2_buf_4 $ 150 fF
+Xt2n t2_n B2 request2 VDDA VSS sg13g2_nand2b_1
+Xt2 T2 t2_n VDDA VSS sg13g2_inv_4 $ 150 fF
 
 * PRESET
-Xpdelay VDD VSS NB PB PRESET preset_done dly
-Xpinv preset_n preset_done VDD VSS sg13g2_inv_1
-Xpreset p_int GO T preset_n VDD VSS sg13g2_and3_1
-Xpbuf P p_int VDD VSS sg13g2_buf_2
+Xbusy busy t1_n t2_n VDDA VSS sg13g2_nand2_1
+Xpdelay VDDA VSS NB PB busy preset_done dly
+Xp1 P1 preset_done T1 VDDA VSS sg13g2_nor2b_1
+Xp2 P2 preset_done T2 VDDA VSS sg13g2_nor2b_1
 
 * DETECTOR GATE
-* ZC can sit at mid-rail while S or P is high. It enters the stack of a NAND
-* whose other device is then off, so it draws no current.
-Xzenable zc_enable S P VDD VSS sg13g2_nor2_1
-Xzgate zc_n ZC zc_enable VDD VSS sg13g2_nand2_1
-Xzinv zc_valid zc_n VDD VSS sg13g2_inv_1
+* Each ZC is blocked by its own T, so a detector that sits at mid-rail while it
+* samples meets an off device in series and draws no current. While P is high
+* the gated value is ignored by the latches below, which preset_done holds reset.
+Xzc tripped_n ZC1 T1 ZC2 T2 VDDA VSS sg13g2_a22oi_1
 
 * COARSE
-Xcset coarse_trip C zc_valid VDD VSS sg13g2_and2_1
-Xclatch coarse_trip T coarse_done coarse_done_n VDD VSS seq_latch
-Xcidle coarse_free P coarse_done VDD VSS sg13g2_nor2_1
-Xcoarse c_int GO T preset_done coarse_free VDD VSS sg13g2_and4_1
-Xcbuf C c_int VDD VSS sg13g2_buf_2
+* released is set by the first release after the preset and coarse_done by the
+* next trip. C runs between the two. A release reaches the released latch two
+* stages after it reaches the coarse_done gate, so a slow ZC edge cannot set both.
+Xrelbuf release_late tripped_n VDDA VSS sg13g2_buf_1
+Xrel released_n release_late released preset_done VDDA VSS sg13g2_o21ai_1
+Xreli released released_n VDDA VSS sg13g2_inv_1
+Xcd coarse_done tripped_n coarse_done_n released_n VDDA VSS sg13g2_a21oi_1
+Xcdi coarse_done_n coarse_done VDDA VSS sg13g2_inv_1
+Xc1 C1 released_n coarse_done t1_n VDDA VSS sg13g2_nor3_1
+Xc2 C2 released_n coarse_done t2_n VDDA VSS sg13g2_nor3_1
 
 * RECOVERY
-* Two cells in series, so the recovery outlasts the detector's delay even at ff
-Xrstart recover C coarse_done VDD VSS sg13g2_nor2b_1
-Xrdelay1 VDD VSS NB PB recover recover_half dly
-Xrdelay2 VDD VSS NB PB recover_half recover_done dly
+Xrdelay1 VDDA VSS NB PB coarse_done recover_half dly
+Xrdelay2 VDDA VSS NB PB recover_half recover_done dly
+Xrdi recover_done_n recover_done VDDA VSS sg13g2_inv_1
 
 * FINE
-* A ZC that is already high when F rises ends the transfer at once.
-Xfset fine_trip F zc_valid VDD VSS sg13g2_and2_1
-Xflatch fine_trip T fine_done fine_done_n VDD VSS seq_latch
-Xfine f_int GO T recover_done fine_done_n VDD VSS sg13g2_and4_1
-Xfbuf F f_int VDD VSS sg13g2_buf_2
-Xdone DONE F fine_done VDD VSS sg13g2_nor2b_1
-Xactive ACTIVE preset_done recover_half recover_done VDD VSS sg13g2_or3_1
-.ends seq_transfer
-
-.subckt seq VDDA VSS NB PB RST RUN ZC1 ZC2 VALID S1 B1 T1 P1 C1 F1 S2 B2 T2 P2 C2 F2 LAT CYC
-Xrbuf reset RST VDDA VSS sg13g2_buf_1
-
-* PHASE A
-* It starts only from the reset state with every delay cell discharged.
-Xcalm calm LAT CYC active1 active2 VDDA VSS sg13g2_nor4_1
-Xgo go RUN B1 B2 calm VDDA VSS sg13g2_and4_1
-Xarn run1_n reset done1 phase2 VDDA VSS sg13g2_nor3_1
-Xalatch go run1_n xfer1 xfer1_n VDDA VSS seq_latch
-Xint1 VDDA VSS NB PB xfer1 T1 ZC1 S1 B1 T1 P1 C1 F1 done1 active1 seq_transfer
-
-* PHASE B
-Xbrn run2_n CYC B2 reset VDDA VSS sg13g2_a21oi_1
-Xblatch done1 run2_n phase2 phase2_n VDDA VSS seq_latch
-Xcinv cyc_n CYC VDDA VSS sg13g2_inv_1
-Xxfer2 xfer2 phase2 B1 cyc_n VDDA VSS sg13g2_and3_1
-* int2 starts its preset delay at its request, which shortens the preset by the entry sequence
-Xint2 VDDA VSS NB PB xfer2 xfer2 ZC2 S2 B2 T2 P2 C2 F2 done2 active2 seq_transfer
+* A detector still tripped when the recovery ends gives done at once, with no
+* F. coarse_done gates F and done because the recovery delays reset last, after
+* the next transfer may already have started.
+Xfine fine_n recover_done tripped_n coarse_done VDDA VSS sg13g2_nand3_1
+Xf1 F1 fine_n t1_n VDDA VSS sg13g2_nor2_1
+Xf2 F2 fine_n t2_n VDDA VSS sg13g2_nor2_1
+Xdone done tripped_n recover_done_n coarse_done_n VDDA VSS sg13g2_nor3_1
 
 * DECISION
-Xlset lat_set done2 phase2 VDDA VSS sg13g2_and2_1
-Xlrn lat_rn phase2_n B2 reset VDDA VSS sg13g2_a21oi_1
-Xllatch lat_set lat_rn decide decide_n VDDA VSS seq_latch
-Xlbuf LAT decide VDDA VSS sg13g2_buf_2
-Xyset cyc_set LAT VALID VDDA VSS sg13g2_and2_1
-Xyidle cyc_idle LAT VALID VDDA VSS sg13g2_nor2_1
-Xyrn cyc_rn reset cyc_idle VDDA VSS sg13g2_nor2_1
-Xylatch cyc_set cyc_rn cycle cycle_n VDDA VSS seq_latch
-Xybuf CYC cycle VDDA VSS sg13g2_buf_2
+* LAT is cleared by B2, so it falls only after int2 samples again. CYC falls
+* with LAT and does not wait for VALID to fall.
+Xlset decide_n done T2 LAT VDDA VSS sg13g2_a21oi_1
+Xlat LAT B2 decide_n VDDA VSS sg13g2_nor2_1
+Xcyc CYC LAT VALID VDDA VSS sg13g2_and2_1
 .ends seq

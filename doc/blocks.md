@@ -36,11 +36,41 @@ seq ports: VDDA VSS NB PB RST RUN ZC1 ZC2 VALID S1 B1 T1 P1 C1 F1 S2 B2 T2 P2 C2
 
 With RST high, S1, B1, S2 and B2 are high and every other output is low. One cycle, after RST falls with RUN high:
 
-1. Phase A (int1 transfers, int2 samples): S1 falls, then B1 falls, then T1 rises. P1 is high for a preset time. C1 rises and falls when ZC1 rises. After a recovery time with both sinks off, F1 rises and falls when ZC1 is high. If ZC1 is already high when F1 rises, F1 falls at once.
-2. Phase B (int2 transfers, int1 samples): T1 falls, then B1 and S1 rise. S2 falls, B2 falls, T2 rises, and P2, C2, recovery and F2 follow as for int1.
-3. Decision: LAT rises. When VALID rises, CYC rises (Y is valid). T2 falls, B2 and S2 rise, LAT and then CYC fall. With RUN still high the next phase A starts.
+1. Phase A (int1 transfers, int2 samples): S1 falls, then B1 falls, then T1 rises and P1 follows. P1 is high for one delay interval. C1 rises once ZC1 is low after the preset and falls when ZC1 rises. Both sinks then stay off for a recovery time of two delay intervals. F1 rises at the end of the recovery and falls when ZC1 rises. If ZC1 is still high when the recovery ends, the coarse ramp has crossed, and the transfer ends without F1.
+2. Phase B (int2 transfers, int1 samples): T1 falls, then S1 and B1 rise. S2 falls, B2 falls, T2 rises, and P2, C2, recovery and F2 follow as for int1.
+3. Decision: LAT rises. When VALID rises, CYC rises (Y is valid). T2 falls, S2 and B2 rise, and then LAT and CYC fall. CYC falls with LAT and does not wait for VALID to fall. With RUN still high the next phase A starts.
 
-With RUN low the sequencer stops after step 3 and waits.
+With RUN low the sequencer stops after step 3 and waits. ZC1 and ZC2 are read only while their own T is high, and only after the preset, so a detector that sits at mid-rail while it samples draws no current in seq.
+
+The two transfers never overlap, so one transfer engine (a preset delay, two recovery delays and two latches) serves both integrators. T1 and T2 steer its P, C and F to the integrator in transfer, and the gated ZC is the one of that integrator. A transfer starts only once the engine has reset from the one before. seq holds 193 transistors and three dly cells.
+
+| State | Set by | Reset by |
+|---|---|---|
+| request1 (phase A) | RUN high and LAT low | request2, RST |
+| request2 (phase B and decision) | done while T1 is high | CYC, RST |
+| LAT | done while T2 is high | B2 |
+| released | the gated ZC low after the preset | preset_done low |
+| coarse_done | the gated ZC high while released | released low |
+| preset_done, recover_half, recover_done | dly after T1 or T2, coarse_done, recover_half | their inputs low |
+
+done is recover_done and coarse_done with the gated ZC high. The outputs are gates of these states: S1 falls when request1 is set and coarse_done is low and rises when T1 falls, B1 is S1 delayed, and T1 is request1 with B1 low. S2 falls for request2 with B1 high and coarse_done low. P is T with preset_done low, C is released without coarse_done, and F is recover_done and coarse_done with the gated ZC low, each ANDed with its own T.
+
+Every latch is a standard-cell gate with an inverter or a second gate in its loop, set and reset by gate outputs. ZC enters only through the a22oi that gates it. The released latch reads the gated ZC through a buffer, so a slow release passes the coarse_done gate before that gate is enabled.
+
+The seq block bench (benches/blocks/seq_tb.sp) drives seq with stand-ins for the detectors and the comparator. It prints, among others:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| cycle_ns | 551.0 | 912.6 | 362.7 |
+| preset1_ns | 9.74 | 15.18 | 7.52 |
+| recovery1_ns | 20.13 | 31.21 | 15.66 |
+| coarse_stop_ns (ZC1 to C1 falling) | 0.65 | 1.06 | 0.46 |
+| fine_stop_ns (ZC1 to F1 falling) | 0.51 | 0.85 | 0.37 |
+| late_coarse_start_ns (ZC1 released late to C1 rising) | 1.05 | 2.31 | 0.63 |
+| overshoot_end_ns (C1 falling to T1 falling, no F1) | 20.64 | 32.04 | 15.79 |
+| cyc_high_ns | 1.28 | 2.10 | 0.88 |
+| short_steps_per_cycle (under 50 ps) | 655 | 607 | 680 |
+| errors | 0 | 0 | 0 |
 
 ## Controller
 
