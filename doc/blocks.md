@@ -28,7 +28,7 @@ The unit current comes from a constant-gm reference, so it is about 0.6 of typic
 
 - dly: OUT rises a delay td after IN rises and falls within about 1 ns of IN falling. td is about 10 ns at tt and follows the unit current.
 - cmp: a StrongARM latch with INP on Vo2 and INN on VR2, clocked by LAT high. An SR latch of NAND gates holds Y. VALID is high once the latch has decided and low while LAT is low. RST high sets Y = 1 (y = +1).
-- int1, int2: S closes the top-plate and held-reference switches to VS and auto-zeroes the detector. B connects the bottom plates to their sampling levels and T to their transfer levels. T also joins the integrating capacitor to X, which it leaves while the cell samples, so that kicks on X and VS never reach the stored state. int2 latches Y while T is high, because the comparator decides before T2 falls. P presets VO to VDDA. C enables the coarse sink and the early-threshold step. F enables the fine sink. RST resets the integrating capacitor (VO to VR) and is high during the start phase P0. Y is the bit fed back (1 for y = +1). ZC is high while X is below its held reference (tripped). ZC has no meaning while S or P is high.
+- int1, int2: S closes the top-plate and held-reference switches to VS and auto-zeroes the detector. B connects the bottom plates to their sampling levels and T to their transfer levels. T also joins the integrating capacitor to X, which it leaves while the cell samples, so that kicks on X and VS never reach the stored state. int2 latches Y while T is high, because the comparator decides before T2 falls. P presets VO to VDDA. C enables the coarse sink. The early-threshold step is applied when T rises and removed when C falls, held by a small latch in the cell, so the detector releases after the preset only once X is above the early threshold. The step is a capacitor ratio of VREF (int1 280 fF, int2 173 fF, against the held reference), so it does not follow VDDA. F enables the fine sink. RST resets the integrating capacitor (VO to VR) and is high during the start phase P0. Y is the bit fed back (1 for y = +1). ZC is high while X is below its held reference (tripped). ZC has no meaning while S or P is high.
 
 ## Sequencer
 
