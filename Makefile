@@ -3,8 +3,24 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := int1 int2 cmp bias dly
 BUILD := build
 
-.PHONY: all netlists test clean
+.PHONY: all netlists venv test clean
 all: netlists cosim gates
+
+# PYTHON ENVIRONMENT
+# A distribution's own python3 refuses pip installs (PEP 668), so the packages go into a
+# virtual environment under build/. Scripts that import only the standard library keep python3.
+PYTHON3 ?= python3
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+PYTHON_PACKAGES := numpy scipy pytest
+
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	rm -rf $(VENV)
+	$(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
+	touch $@
 
 # XSCHEM LEAF CELLS
 netlists: $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
@@ -15,8 +31,8 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
 
 # TESTS
-test:
-	python3 -m pytest -q tests
+test: venv
+	$(PYTHON) -m pytest -q tests
 	bash benches/logic/run_logic.sh
 	bash benches/logic/run_reset.sh
 

@@ -87,11 +87,12 @@ module radzic_ctrl_tb;
 
   // The next cycle starts only while RUN is high, as the sequencer does. Bits past y[N-1] are noise.
   task automatic play_cycles(input real period, input int edges, input int n);
+    // Icarus 12 has neither break nor return in tasks, so a flag ends the loop
+    bit last = edges == 0;
     edges_played = 0;
-    if (edges == 0)
-      return;
-    #(FIRST_CYCLE - period);
-    for (int k = 1; k <= 2 * MAX_BITS; k++) begin
+    if (!last)
+      #(FIRST_CYCLE - period);
+    for (int k = 1; k <= 2 * MAX_BITS && !last; k++) begin
       #(period - 50.0);
       if (k < n)
         Y = bits[k];
@@ -105,8 +106,7 @@ module radzic_ctrl_tb;
         final_edge = last_edge;
       edges_played = k;
       #30.0 CYC = 1'b0;
-      if (!RUN || k == edges)
-        break;
+      last = !RUN || k == edges;
     end
   endtask
 
@@ -128,22 +128,23 @@ module radzic_ctrl_tb;
   endtask
 
   task automatic start_while_busy(input int phase);
-    case (phase)
-      1: repeat (5) @(posedge CLK);
-      2: begin
-        wait_run(1'b1, 40);
-        repeat (20) @(posedge CLK);
-      end
-      3: begin
-        wait_run(1'b1, 40);
-        wait_run(1'b0, 20 * (bit_count + 40));
-        repeat (5) @(posedge CLK);
-      end
-      default: return;
-    endcase
-    if (!BUSY)
-      fail("the conversion ended before the extra START");
-    pulse_start(~CYCLES);
+    if (phase >= 1 && phase <= 3) begin
+      case (phase)
+        1: repeat (5) @(posedge CLK);
+        2: begin
+          wait_run(1'b1, 40);
+          repeat (20) @(posedge CLK);
+        end
+        default: begin
+          wait_run(1'b1, 40);
+          wait_run(1'b0, 20 * (bit_count + 40));
+          repeat (5) @(posedge CLK);
+        end
+      endcase
+      if (!BUSY)
+        fail("the conversion ended before the extra START");
+      pulse_start(~CYCLES);
+    end
   endtask
 
   // ONE CONVERSION
