@@ -1,7 +1,7 @@
 Design review of the RADZIC plan
 ================================
 
-Two review rounds of the plan, held before the circuits were drawn and done by reading and hand calculation, found DR-1 to DR-12 and R2-1 to R2-3. Each case is kept here with its fix as built and the run that covers it. A run named as pending is not built yet and stands in ``signoff/pending``.
+Two review rounds of the plan, held before the circuits were drawn and done by reading and hand calculation, found DR-1 to DR-12 and R2-1 to R2-3. A third round read the first build's netlists and measured its whole-macro transient, and found DR-13, DR-14, DR-18, DR-19 and DR-26 among others that later work takes up. Each case is kept here with its fix as built and the run that covers it. A run named as pending is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
      - After reset the first phase transferred int2's stale charge with a detector that had floated in sleep, and the comparator overwrote the reset bit.
      - serious
      - RST_INT stays high through the wake count and the start phase P0, so both integrators sample, both detectors auto-zero, both integrating capacitors are reset and the sequencer and SR latch hold y = +1. The first transfer is int1's with the reset bit. The decimator is cleared while RUN is low.
-     - ``wake``. Two conversions back to back with different inputs: pending.
+     - ``wake``. ``conv_back_to_back`` (bench ``conv_back2back``): x = +0.8, then x = -0.8 after START has fallen and risen again. Pending until a conversion runs to its end.
    * - DR-4
      - The early threshold, as a step at the threshold stage, scaled with preamp gain and shrank at ss below the coarse overshoot, so the coarse ramp crossed first and the transfer stalled.
      - serious
-     - The early threshold is a capacitor step of VDDA on the held reference (40 fF on 2.5 pF). The detector keeps a short ramp lag (doc/notes/int1-zcd-ramp-lag.md), so the coarse overshoot stays at 8 to 13 mV over corners.
-     - ``int1_block`` at tt, ss and ff: rows ``int1_fine_start`` and ``int1_fine_start_high`` (2 to 8 mV).
+     - The early threshold is a capacitor step on the held reference whose bottom plate switches from VSS to VREF (280 fF on 2.5 pF in int1, 30.1 to 31.8 mV over corners), so it does not follow VDDA. It is applied when T rises and removed when C falls. The coarse overshoot still grows with the bias current (18 mV at ss to 29 mV at ff), so the fine start at ss is 8.7 to 12.5 mV (doc/notes/int1-early-threshold-window.md).
+     - ``int1_block`` at tt, ss and ff: rows ``int1_fine_start`` (at least 2 mV, met) and ``int1_fine_start_high`` (at most 4.5 mV at ss, missed and pending).
    * - DR-5
      - Mid-rail switches had both devices near threshold at 1.08 V, ss, -40 C, about 1 MOhm each.
      - serious
@@ -41,7 +41,7 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
      - An input just beyond the DAC range drove Vo2 out of the sink's compliance, ZCD2 never fired and BUSY stayed high.
      - serious
      - The controller's watchdog ends a conversion whose CYC stops for 16 CLK, powers the modulator down and returns DONE with OVR and a clipped code.
-     - ``logic`` (watchdog case). conv at VIN = 0.20 V and 0.90 V: pending.
+     - ``logic`` (watchdog case). ``conv_out_of_range`` (bench ``conv_range``, VIN = 0.20 V and 0.90 V): pending until the whole-macro transient runs through.
    * - DR-7
      - Fine overshoot against noise: the detector delay needed for the old overshoot budget broke the noise budget.
      - serious
@@ -65,13 +65,13 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
    * - DR-11
      - CPU time of about 17 conversion transients was underestimated.
      - moderate
-     - The conv bench stops on DONE. XSPICE lowers the simulator's truncation tolerance for the whole circuit when d_cosim is present, and the decks set it back (``set xtrtol=7``). The case still holds: a conversion costs about 100 minutes of CPU at tt and hours at ss, mostly at the sequencer's switching events, and the sequencer is being reworked for it.
-     - The timed runs at tt and ss recorded in the README (section Whole-macro runs). ``conv`` rows: pending.
+     - The conv bench stops on DONE. XSPICE lowers the simulator's truncation tolerance for the whole circuit when d_cosim is present, and the decks set it back (``set xtrtol=7``). The sequencer now has 193 transistors and three delay cells in place of 460 and six (DR-13). The case still holds: the CPU time per cycle is measured, but no conversion has run to its end.
+     - The timed runs recorded in the README (section Whole-macro runs). ``conv`` rows: pending.
    * - DR-12
      - At tt the coarse overshoot could exceed the early threshold (deadlock) or leave a 200 ns fine phase.
      - serious
-     - As DR-4: the threshold is set from the measured overshoot plus margin, and a detector that is still tripped after the recovery time ends the transfer at once.
-     - ``int1_block``.
+     - As DR-4: the threshold is set from the measured overshoot plus margin at ff, and a detector that is still tripped after the recovery time ends the transfer at once.
+     - ``int1_block`` (``fine_start_min_mv`` at ff is 2.4 mV).
    * - R2-1
      - The INL row is judged on the model alone, and nothing puts the signal-dependent charge error of int1 into it. 0.15 mV of bow would give 4 LSB14 of INL while every row passes.
      - serious
@@ -87,3 +87,28 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
      - serious
      - After the coarse trip both sinks stay off for a bias-timed recovery time (two delay cells) before the fine sink turns on. Only a trip that is still there after that time ends the transfer.
      - ``seq_tb`` (block bench, a trip held through the recovery time). ``int1_block`` reads the fine start level after the step is removed.
+   * - DR-13
+     - The whole-macro transient stopped 2.68 us in at tt. Newton diverged to NaN at the onset of the detector's Schmitt-trigger regeneration, and every retry started from the NaN. A conversion would also have cost about 60 CPU minutes.
+     - serious
+     - The Schmitt trigger is gone. The detector ends in a slew-limited third stage (T3) and a NAND with the auto-zero signal, so ZC rises in 0.15 to 0.40 ns with no positive feedback (doc/notes/int1-zc-chain-solver.md). The sequencer is one shared transfer engine of 193 transistors and three delay cells (doc/blocks.md). The conv decks have no step limit. Not fixed: the whole macro still stops with a NaN after a few cycles, at points that move with the step sequence (doc/notes/conv-newton-nan.md).
+     - ``conv`` at tt, ss and ff with the CPU time in the README. Pending.
+   * - DR-14
+     - The coarse sink started before the detector had released after the preset (1.5 ns margin at tt), and at ss one coarse phase ended at once and its fine phase started 62 mV high.
+     - serious
+     - In the sequencer a latch (released) is set only by a gated ZC that is low after the preset, and C runs from there to the next trip. The step is on from T's rise, so the detector releases only once X is above the early threshold (doc/notes/int1-step-before-release.md).
+     - ``seq_tb`` (``late_release_ns``, ``late_coarse_start_ns``), ``int1_block`` at three corners (longest coarse wait 13.5 ns at ss).
+   * - DR-18
+     - A 2 ns step cap alone would cost about 17 CPU minutes at ss, so the conversion budget could not hold.
+     - serious
+     - The conv decks set the largest step to the stop time, so ngspice caps no step. The bench limits are set to 30 minutes, above the 20 and 30 CPU-minute budgets, because signoff's limit counts wall time.
+     - ``conv`` at ss, timed. Pending.
+   * - DR-19
+     - The recovery interval was missing from the ss cycle budget, and a fine start of up to 8 mV would take the ss cycle to 1.31 us.
+     - serious
+     - Recovery of two delay cells after every coarse trip. The own row ``int1_fine_start_high`` now bounds the fine start at 4.5 mV at ss. It is missed (12.5 mV), so the ss fine phase takes up to 349 ns.
+     - ``int1_block`` at ss; ``cycle_slow``. Both pending.
+   * - DR-26
+     - The int1 block bench held T high 300 ns after the trip while VS2 drifted, and its VS1 step came after the trip, so two of its rows measured the bench.
+     - moderate
+     - The bench drives int1 from standard-cell latches and three delay cells with the sequencer's rules. T ends on the final trip, Ci1's charge is read 5 ns after T falls, and the 10 mV VS1 step starts with F in transfer 8.
+     - ``int1_block``: ``x_end_shift_uv`` 3.1 to 15.5 uV over corners, ``charge_spread_uv`` 201 to 586 uV.

@@ -1,0 +1,30 @@
+# conv: Newton goes to NaN when a long step crosses a detector trip
+
+With the new sequencer and the detectors without the Schmitt trigger, the whole macro at tt (xin = 0.8) converts its first cycles with sensible phases (cycle 330 to 445 ns, int1 coarse 40 to 66 ns and fine 160 to 200 ns), but every run without a step limit has stopped with 'Timestep too small' after 1 to 6 cycles. `set ngdebug` shows 'non-convergence, node vin is nan' at the stop, and every retry down to steps of 1e-17 s fails the same way. The node it names is only the first node of the netlist: the whole solution vector has gone NaN.
+
+The point of the stop moves with anything that changes the step sequence, so it looks random:
+
+| Run (conv deck, tt, xin = 0.8) | Stop | Cycles done |
+|---|---|---|
+| no step limit, xtrtol 7 | 5.14 us | 6 |
+| no step limit, xtrtol 20 | 2.96 us | 0 |
+| 1 ns step limit, xtrtol 20 | 3.75 us | 3 |
+| the second row with the stop time at 2.97 us | none | |
+
+The modulator alone, with ideal control edges in place of the controller, stops the same way (4.84 us at tt), so d_cosim and the bridges are not the cause.
+
+## Cause
+
+Each stop we examined, in the modulator deck and in restarts of it from saved states, is the same event. A detector is about to cross over (T2 falling through T3's trip point, or T3 through the NAND's), and the next step is far longer than that edge: 35 to 145 ns on the ramps. In one Newton solution T3, ZC, the sequencer and the comparator would all have to switch. Holding the sequencer's ZC2 input low, LAT low or int2's F high in a restart from the last good point let the run go on, so the fatal solution includes the downstream reaction within the same step.
+
+Once one iterate is NaN, the run cannot recover. ngspice has no predictor in this build and starts each retry from the last iterate, and the PSP103 and r3_cmc models run through OSDI, with no limiting of terminal voltages and no extrapolation from stored states as ngspice's built-in models have. Every retry therefore evaluates the models at the NaN iterate. About 40 nodes between two off devices float outside the rails during the run (down to -0.39 V and up to 1.67 V), and their Newton conductance is little more than C/h, which makes them likely places for the first wild iterate.
+
+## What did not help
+
+Each of these still stopped between 2.73 and 5.10 us: rshunt=1e9, 10 fF on T3 and on the delay cell's trip node, the sparse solver in place of KLU, 5 fF on every stack node, cshunt=5e-15, method=trap, reltol 1e-3, maxord 1, abstol 1e-10 with vntol 1e-5, the kit's rppd replaced by plain resistors, plain capacitors in place of cap_cmim, and the delay cell's feedback device removed. itl4 below 100 has no effect in this build.
+
+## What works, and its cost
+
+A 0.5 ns step limit (`tran 1n 180u 0 0.5n uic` in place of the tran line of benches/conv.sp) keeps every step shorter than the detector's edge. The run at tt, xin = 0.8 has not stopped (see the README for how far it went and its CPU time). It costs about 47 CPU seconds per cycle at tt, against the 9 s per cycle that a 20-minute conversion allows, so the committed decks keep no step limit and the conv rows stay pending.
+
+Not fixed. A detector and sequencer that stay solvable with long steps, or fewer devices and transitions so that a step limit fits the budget, are still needed.
