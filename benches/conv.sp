@@ -44,8 +44,8 @@ save v(xinv) v(done) v(ovr) v(xdut.run) v(xdut.cyc) v(d0) v(d1) v(d2) v(d3) v(d4
 + v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) i(vdda) i(vddd)
 * XSPICE would set the truncation tolerance of the whole circuit to 1
 set xtrtol=7
-* No step limit: the ramps take long steps, and every edge that needs short
-* ones is fast
+* No step limit (the largest step is the stop time, or ngspice would cap every
+* step at tstep): the ramps take long steps, and the edges are fast
 stop when v(done) > 0.5
 tran 1n 180u 0 180u uic
 rusage

@@ -70,8 +70,11 @@ set num_threads=1
 save v(vin) v(vref) v(done) v(ovr) v(start) v(finished) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 + v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16)
 set xtrtol=7
+* No step limit, as in conv.sp: two conversions under a 0.5 ns limit would
+* cost hours (doc/notes/conv-newton-nan.md)
 stop when v(finished) > 0.5
-tran 0.5n 360u uic
+tran 1n 360u 0 360u uic
+rusage
 
 let last = length(time) - 1
 let half = 0.5

@@ -23,8 +23,10 @@ Once one iterate is NaN, the run cannot recover. ngspice has no predictor in thi
 
 Each of these still stopped between 2.73 and 5.10 us: rshunt=1e9, 10 fF on T3 and on the delay cell's trip node, the sparse solver in place of KLU, 5 fF on every stack node, cshunt=5e-15, method=trap, reltol 1e-3, maxord 1, abstol 1e-10 with vntol 1e-5, the kit's rppd replaced by plain resistors, plain capacitors in place of cap_cmim, and the delay cell's feedback device removed. itl4 below 100 has no effect in this build.
 
-## What works, and its cost
+## A step limit delays the stop but does not remove it
 
-A 0.5 ns step limit (`tran 1n 180u 0 0.5n uic` in place of the tran line of benches/conv.sp) keeps every step shorter than the detector's edge. The run at tt, xin = 0.8 has not stopped (see the README for how far it went and its CPU time). It costs about 47 CPU seconds per cycle at tt, against the 9 s per cycle that a 20-minute conversion allows, so the committed decks keep no step limit and the conv rows stay pending.
+A 0.5 ns step limit (`tran 1n 180u 0 0.5n uic` in place of the tran line of benches/conv.sp) keeps most steps shorter than the detector's edge. At tt, xin = 0.8, with xtrtol 7, the run converted 53 cycles (mean 378 ns, 326 to 446 ns) and then stopped the same way at 22.9 us, after 2451 s of CPU, about 46 s per cycle. With xtrtol 20 it stopped at 10.9 us. Even where it runs, the cost is five times the 9 s per cycle that a 20-minute conversion allows, so the committed conv deck keeps no step limit and the conv rows stay pending.
+
+The 53 bits of that run decimate to x = 0.866 by the controller's formula, where the ideal loop gives 0.801 for the same 53 bits at x = 0.8. With so few cycles the difference does not separate gain, offset and the int2 terms, but it is larger than the int1 block bench's charge offset (-3.2 mV at the input, about -0.01 in x) and must be looked at once a conversion runs to its end.
 
 Not fixed. A detector and sequencer that stay solvable with long steps, or fewer devices and transitions so that a step limit fits the budget, are still needed.
