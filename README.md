@@ -33,7 +33,7 @@ Every figure below comes from the schematic with the kit's devices, estimated wi
 |---|---|---|---|---|---|
 | conv_typical, error at -0.8, 0 and +0.8 of FS | 1% of FS | no conversion has run to its end, see below | | | `signoff sim signoff/radzic.toml conv --corner tt --samples 0` |
 | conv_out_of_range, VIN = 0.20 V and 0.90 V | DONE, OVR and a clipped code | 0.20 V: DONE and OVR after 7 cycles, code -36045; 0.90 V: not ended after 10 min | | | `signoff sim signoff/radzic.toml conv_range` |
-| conv_back_to_back, x = +0.8 then -0.8 | 1% of FS | stopped at 10.7 us, see below | | | `signoff sim signoff/radzic.toml conv_back2back` |
+| conv_back_to_back, x = +0.8 then -0.8 | 1% of FS | stopped at 10.7 us in the first conversion (run with a 0.5 ns step limit, since removed), see below | | | `signoff sim signoff/radzic.toml conv_back2back` |
 | wake_time | 5 us | 2.32 us | 2.58 us | 2.14 us | `signoff sim signoff/radzic.toml wake` |
 | bias_startup | 2 us | 0.99 us | 1.32 us | 1.05 us | `signoff sim signoff/radzic.toml bias_start` |
 | sleep_current | 100 nA at ff | | | 7458 nA (missed; VDDA 367 nA, VDDD 7090 nA) | `signoff sim signoff/radzic.toml sleep --corner ff` |
@@ -57,7 +57,7 @@ The int1 block bench drives int1 through eight transfers from standard-cell latc
 
 ## Whole-macro runs
 
-No 128-cycle conversion has run to its end in the conv bench yet. The whole macro at tt converts its first cycles (330 to 445 ns each) and then stops with 'timestep too small' after 1 to 6 cycles, where Newton goes to NaN at a point that moves with the step sequence (doc/notes/conv-newton-nan.md). The committed decks take no step limit, as the run-time budget needs, so in CI each conv run stops within a few CPU minutes and its rows stay pending.
+No 128-cycle conversion has run to its end in the conv bench yet. The whole macro at tt converts its first cycles (330 to 445 ns each) and then stops with 'timestep too small' after 1 to 6 cycles, where Newton goes to NaN at a point that moves with the step sequence (doc/notes/conv-newton-nan.md). The conv and conv_back2back decks take no step limit, as the run-time budget needs, so in CI each of their runs stops within a few CPU minutes and its rows stay pending. conv_range keeps a 0.5 ns limit, because its watchdog ends the run after a few cycles.
 
 With a 0.5 ns step limit the same conversion ran 53 cycles (mean 378 ns) before it stopped the same way at 22.9 us, after 2451 s of CPU, about 46 s per cycle against the 9 s per cycle that a 20-minute conversion allows. Its 53 bits decimate to x = 0.866, where the ideal loop gives 0.801 for the same count, so the chain's accuracy is open too (doc/notes/conv-newton-nan.md, which says how to rebuild that run).
 
