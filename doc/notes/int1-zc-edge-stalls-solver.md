@@ -5,3 +5,5 @@ Whole-macro conversions at tt stopped with 'timestep too small' 1 to 4 us into t
 Fix: the detector output is a Schmitt trigger in place of a plain inverter, so ZC leaves the threshold region as one fast edge. The same run then passed the point (run build/work/conv/vin/s.sp, to 3.6 us).
 
 Not fully fixed. With the Schmitt output and KLU, conversions at tt still stopped with 'timestep too small' 3 to 6 us into the run (xin = 0.8 at 6.057 us, -0.8 at 4.537 us, 0 at 3.037 us). At the stop in the xin = 0 run, int2's second threshold stage was falling through the Schmitt trigger's threshold during a coarse phase, and the last accepted steps were 2 ns, 2 ns, 1.5 ns and 0.9 ns: the solver stepped into the regenerative edge with steps at the 2 ns limit and could not recover. itl4=100 and a smaller gmin stop at the same point.
+
+Later: the Schmitt trigger was removed in favour of a slew-limited third stage (int1-zc-chain-solver.md). The whole-macro stops that remain are described in conv-newton-nan.md.
