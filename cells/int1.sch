@@ -104,6 +104,38 @@ C {lab_pin.sym} 26 860 0 1 {name=l43 lab=VSS}
 T {2.5 kOhm at ss; Ci1 joins X only
 while T is high, so kicks on X and
 VS1 during sampling never reach w1} 110 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 970 0 0 {name=MCIP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 970 0 0 {name=l900 lab=TN}
+N 20 940 20 920 {lab=XI}
+C {lab_pin.sym} 20 920 0 1 {name=l901 lab=XI}
+N 20 1000 20 1040 {lab=X}
+C {lab_pin.sym} 20 1040 0 1 {name=l902 lab=X}
+N 20 970 26 970 {lab=VDDA}
+N 26 970 26 1010 {lab=VDDA}
+C {lab_pin.sym} 26 1010 0 1 {name=l903 lab=VDDA}
+T {PMOS half of the Ci1 switch: the preset
+lifts Ci1's top plate to about 0.9 V,
+where the NMOS alone turns off at ss} 110 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 970 0 0 {name=MTIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 970 0 0 {name=l904 lab=T}
+N 440 940 440 920 {lab=VDDA}
+C {lab_pin.sym} 440 920 0 1 {name=l905 lab=VDDA}
+N 440 1000 440 1040 {lab=TN}
+C {lab_pin.sym} 440 1040 0 1 {name=l906 lab=TN}
+N 440 970 446 970 {lab=VDDA}
+N 446 970 446 1010 {lab=VDDA}
+C {lab_pin.sym} 446 1010 0 1 {name=l907 lab=VDDA}
+T {T inverter for the PMOS half} 530 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 970 0 0 {name=MTIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=l908 lab=T}
+N 860 940 860 920 {lab=TN}
+C {lab_pin.sym} 860 920 0 1 {name=l909 lab=TN}
+N 860 1000 860 1040 {lab=VSS}
+C {lab_pin.sym} 860 1040 0 1 {name=l910 lab=VSS}
+N 860 970 866 970 {lab=VSS}
+N 866 970 866 1010 {lab=VSS}
+C {lab_pin.sym} 866 1010 0 1 {name=l911 lab=VSS}
+T {T inverter for the PMOS half} 950 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 820 0 0 {name=MXIR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 820 0 0 {name=l44 lab=RST}
 N 440 790 440 770 {lab=XI}

@@ -105,6 +105,18 @@ C {lab_pin.sym} 26 860 0 1 {name=l45 lab=VSS}
 T {Ci2 joins X only while T is high,
 so kicks on X and VS2 during
 sampling never reach w2} 110 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 970 0 0 {name=MCIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 970 0 0 {name=l900 lab=TN}
+N 20 940 20 920 {lab=XI}
+C {lab_pin.sym} 20 920 0 1 {name=l901 lab=XI}
+N 20 1000 20 1040 {lab=X}
+C {lab_pin.sym} 20 1040 0 1 {name=l902 lab=X}
+N 20 970 26 970 {lab=VDDA}
+N 26 970 26 1010 {lab=VDDA}
+C {lab_pin.sym} 26 1010 0 1 {name=l903 lab=VDDA}
+T {PMOS half of the Ci2 switch: the preset
+lifts Ci2's top plate to about 0.9 V,
+where the NMOS alone is off at ss} 110 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 820 0 0 {name=MXIR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 820 0 0 {name=l46 lab=RST}
 N 440 790 440 770 {lab=XI}

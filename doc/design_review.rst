@@ -30,7 +30,7 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
    * - DR-4
      - The early threshold, as a step at the threshold stage, scaled with preamp gain and shrank at ss below the coarse overshoot, so the coarse ramp crossed first and the transfer stalled.
      - serious
-     - The early threshold is a capacitor step on the held reference whose bottom plate switches from VSS to VREF (280 fF on 2.5 pF in int1, 30.1 to 31.8 mV over corners), so it does not follow VDDA. It is applied when T rises and removed when C falls. The coarse overshoot still grows with the bias current (18 mV at ss to 29 mV at ff), so the fine start at ss is 8.7 to 12.5 mV (doc/notes/int1-early-threshold-window.md).
+     - The early threshold is a capacitor step on the held reference whose bottom plate switches from VSS to VREF (280 fF on 2.5 pF in int1, 30.1 to 31.8 mV over corners), so it does not follow VDDA. It is applied when T rises and removed when C falls. The coarse overshoot still grows with the bias current (18 mV at ss to 29 mV at ff), so the fine start at ss is 9.3 to 12.6 mV (doc/notes/int1-early-threshold-window.md).
      - ``int1_block`` at tt, ss and ff: rows ``int1_fine_start`` (at least 2 mV, met) and ``int1_fine_start_high`` (at most 4.5 mV at ss, missed and pending).
    * - DR-5
      - Mid-rail switches had both devices near threshold at 1.08 V, ss, -40 C, about 1 MOhm each.
@@ -71,7 +71,7 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
      - At tt the coarse overshoot could exceed the early threshold (deadlock) or leave a 200 ns fine phase.
      - serious
      - As DR-4: the threshold is set from the measured overshoot plus margin at ff, and a detector that is still tripped after the recovery time ends the transfer at once.
-     - ``int1_block`` (``fine_start_min_mv`` at ff is 2.4 mV).
+     - ``int1_block`` (``fine_start_min_mv`` at ff is 2.6 mV).
    * - R2-1
      - The INL row is judged on the model alone, and nothing puts the signal-dependent charge error of int1 into it. 0.15 mV of bow would give 4 LSB14 of INL while every row passes.
      - serious
@@ -96,7 +96,7 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
      - The coarse sink started before the detector had released after the preset (1.5 ns margin at tt), and at ss one coarse phase ended at once and its fine phase started 62 mV high.
      - serious
      - In the sequencer a latch (released) is set only by a gated ZC that is low after the preset, and C runs from there to the next trip. The step is on from T's rise, so the detector releases only once X is above the early threshold (doc/notes/int1-step-before-release.md).
-     - ``seq_tb`` (``late_release_ns``, ``late_coarse_start_ns``), ``int1_block`` at three corners (longest coarse wait 13.5 ns at ss).
+     - ``seq_tb`` (``late_release_ns``, ``late_coarse_start_ns``), ``int1_block`` at three corners.
    * - DR-18
      - A 2 ns step cap alone would cost about 17 CPU minutes at ss, so the conversion budget could not hold.
      - serious
@@ -105,10 +105,10 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
    * - DR-19
      - The recovery interval was missing from the ss cycle budget, and a fine start of up to 8 mV would take the ss cycle to 1.31 us.
      - serious
-     - Recovery of two delay cells after every coarse trip. The own row ``int1_fine_start_high`` now bounds the fine start at 4.5 mV at ss. It is missed (12.5 mV), so the ss fine phase takes up to 349 ns.
+     - Recovery of two delay cells after every coarse trip. The own row ``int1_fine_start_high`` now bounds the fine start at 4.5 mV at ss. It is missed (12.6 mV), so the ss fine phase takes up to 352 ns.
      - ``int1_block`` at ss; ``cycle_slow``. Both pending.
    * - DR-26
      - The int1 block bench held T high 300 ns after the trip while VS2 drifted, and its VS1 step came after the trip, so two of its rows measured the bench.
      - moderate
      - The bench drives int1 from standard-cell latches and three delay cells with the sequencer's rules. T ends on the final trip, Ci1's charge is read 5 ns after T falls, and the 10 mV VS1 step starts with F in transfer 8.
-     - ``int1_block``: ``x_end_shift_uv`` 3.1 to 15.5 uV over corners, ``charge_spread_uv`` 201 to 586 uV.
+     - ``int1_block``: ``x_end_shift_uv`` 5.1 to 17.7 uV over corners, ``charge_spread_uv`` 182 to 492 uV.

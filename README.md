@@ -40,26 +40,26 @@ Every figure below comes from the schematic with the kit's devices, estimated wi
 | logic_bench | 0 failures | 0 | | | `bash benches/logic/run_logic.sh` |
 | logic_reset | 0 unknown outputs | 0 | | | `bash benches/logic/run_reset.sh` |
 | switch_settling (own row) | 25 ns at ss | | 12.3 ns | | `signoff sim signoff/radzic.toml switches --corner ss` |
-| int1_fine_start (own row) | at least 2 mV | 6.75 mV | 8.73 mV | 2.38 mV | `signoff sim signoff/radzic.toml int1_block` |
-| int1_fine_start_high (own row) | 4.5 mV at ss | 10.45 mV | 12.48 mV (missed) | 6.19 mV | `signoff sim signoff/radzic.toml int1_block` |
-| int1_vs_step (own row) | 100 uV | 15.1 uV | 5.4 uV | 16.3 uV | `signoff sim signoff/radzic.toml int1_block` |
+| int1_fine_start (own row) | at least 2 mV | 7.05 mV | 9.35 mV | 2.58 mV | `signoff sim signoff/radzic.toml int1_block` |
+| int1_fine_start_high (own row) | 4.5 mV at ss | 10.52 mV | 12.56 mV (missed) | 6.27 mV | `signoff sim signoff/radzic.toml int1_block` |
+| int1_vs_step (own row) | 100 uV | 15.4 uV | 5.1 uV | 17.7 uV | `signoff sim signoff/radzic.toml int1_block` |
 
 The int1 block bench drives int1 through eight transfers from standard-cell latches and three delay cells with the sequencer's rules, with the bias cell and int2 as its load. Its other figures:
 
 | int1 block bench | tt | ss | ff |
 |---|---|---|---|
-| longest coarse phase | 81 ns | 128 ns | 60 ns |
-| longest fine phase | 225 ns | 349 ns | 100 ns |
-| fine overshoot at X | 452 to 530 uV | 562 to 680 uV | 459 to 596 uV |
-| mean charge error, input-referred | -3.24 mV | -3.25 mV | -3.71 mV |
-| spread of the charge error over seven transfers | 209 uV | 207 uV | 597 uV |
-| CPU time of the bench | 305 s | 312 s | 313 s |
+| longest coarse phase | 94 ns | 153 ns | 65 ns |
+| longest fine phase | 227 ns | 352 ns | 102 ns |
+| fine overshoot at X | 452 to 529 uV | 533 to 673 uV | 456 to 586 uV |
+| mean charge error, input-referred | -1.38 mV | -1.72 mV | -1.42 mV |
+| spread of the charge error over seven transfers | 182 uV | 293 uV | 492 uV |
+| CPU time of the bench | 341 s | 358 s | 343 s |
 
 ## Whole-macro runs
 
 No 128-cycle conversion has run to its end in the conv bench yet. The whole macro at tt converts its first cycles (330 to 445 ns each) and then stops with 'timestep too small' after 1 to 6 cycles, where Newton goes to NaN at a point that moves with the step sequence (doc/notes/conv-newton-nan.md). The conv and conv_back2back decks take no step limit, as the run-time budget needs, so in CI each of their runs stops within a few CPU minutes and its rows stay pending. conv_range keeps a 0.5 ns limit, because its watchdog ends the run after a few cycles.
 
-With a 0.5 ns step limit the same conversion ran 53 cycles (mean 378 ns) before it stopped the same way at 22.9 us, after 2451 s of CPU, about 46 s per cycle against the 9 s per cycle that a 20-minute conversion allows. Its 53 bits decimate to x = 0.866, where the ideal loop gives 0.801 for the same count, so the chain's accuracy is open too (doc/notes/conv-newton-nan.md, which says how to rebuild that run).
+With a 0.5 ns step limit the same conversion ran 53 cycles (mean 378 ns) before it stopped the same way at 22.9 us, after 2451 s of CPU, about 46 s per cycle against the 9 s per cycle that a 20-minute conversion allows. Its 53 bits decimate to x = 0.866, where the ideal loop gives 0.801 for the same count, and a run at x = -0.8 gave -0.819 against -0.797 after 42 cycles, so the chain's accuracy is open too (doc/notes/conv-newton-nan.md, which says how to rebuild that run).
 
 | Conversion cost | tt | ss | ff |
 |---|---|---|---|

@@ -27,6 +27,6 @@ Each of these still stopped between 2.73 and 5.10 us: rshunt=1e9, 10 fF on T3 an
 
 A 0.5 ns step limit (`tran 1n 180u 0 0.5n uic` in place of the tran line of benches/conv.sp) keeps most steps shorter than the detector's edge. At tt, xin = 0.8, with xtrtol 7, the run converted 53 cycles (mean 378 ns, 326 to 446 ns) and then stopped the same way at 22.9 us, after 2451 s of CPU, about 46 s per cycle. With xtrtol 20 it stopped at 10.9 us. Even where it runs, the cost is five times the 9 s per cycle that a 20-minute conversion allows, so the committed conv deck keeps no step limit and the conv rows stay pending.
 
-The 53 bits of that run decimate to x = 0.866 by the controller's formula, where the ideal loop gives 0.801 for the same 53 bits at x = 0.8. With so few cycles the difference does not separate gain, offset and the int2 terms, but it is larger than the int1 block bench's charge offset (-3.2 mV at the input, about -0.01 in x) and must be looked at once a conversion runs to its end.
+The bits of these runs also say something about accuracy, although too few cycles ran to separate the error terms cleanly. At x = 0.8 the 53 bits decimate to x = 0.866 by the controller's formula, where the ideal loop gives 0.801 for the same count, and at x = -0.8 (same settings, 42 cycles before the stop) to -0.819 against -0.797. Read as a straight line, that is an offset of about +0.02 in x (+6 mV at the input) and a gain error of about +5%, far more than the int1 block bench's charge offset (-3.2 mV at the input, about -0.01 in x, with the NMOS-only Ci1 switch these runs still had). It must be looked at once a conversion runs to its end.
 
 Not fixed. A detector and sequencer that stay solvable with long steps, or fewer devices and transitions so that a step limit fits the budget, are still needed.
