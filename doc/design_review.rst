@@ -41,7 +41,7 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
      - An input just beyond the DAC range drove Vo2 out of the sink's compliance, ZCD2 never fired and BUSY stayed high.
      - serious
      - The controller's watchdog ends a conversion whose CYC stops for 16 CLK, powers the modulator down and returns DONE with OVR and a clipped code.
-     - ``logic`` (watchdog case). ``conv_out_of_range`` (bench ``conv_range``): at VIN = 0.20 V the watchdog ends the run after 7 cycles with DONE, OVR and code -36045. At 0.90 V (x = 1.17, inside the DAC span) the run had not ended after 10 minutes, so the row is pending.
+     - ``logic`` (watchdog case). ``conv_out_of_range`` (bench ``conv_range``): at VIN = 0.20 V the watchdog ends the run after 8 cycles with DONE, OVR and code -36045. At 0.90 V (x = 1.17, inside the DAC span) the run stops with 'timestep too small' as every conversion does (DR-13), so the row is pending.
    * - DR-7
      - Fine overshoot against noise: the detector delay needed for the old overshoot budget broke the noise budget.
      - serious

@@ -27,16 +27,16 @@ The analog leaf cells (int1, int2, cmp, bias, dly) are xschem schematics in `cel
 
 ## Results
 
-Every figure below comes from the schematic with the kit's devices, estimated wire loads and junction areas from the kit's device model. None comes from a layout, because nothing is drawn yet. The run that made each figure is named beside it, and a run with no corner runs at all three.
+Every figure below comes from the schematic with the kit's devices, estimated wire loads and junction areas from the kit's device model. None comes from a layout, because nothing is drawn yet. The run that made each figure is named beside it, and a run with no corner runs at all three. The rows of the specification come from the last run of `.ci/run`, the int1 block figures from the same bench run by hand.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | conv_typical, error at -0.8, 0 and +0.8 of FS | 1% of FS | no conversion has run to its end, see below | | | `signoff sim signoff/radzic.toml conv --corner tt --samples 0` |
-| conv_out_of_range, VIN = 0.20 V and 0.90 V | DONE, OVR and a clipped code | 0.20 V: DONE and OVR after 7 cycles, code -36045; 0.90 V: not ended after 10 min | | | `signoff sim signoff/radzic.toml conv_range` |
-| conv_back_to_back, x = +0.8 then -0.8 | 1% of FS | stopped at 10.7 us in the first conversion (run with a 0.5 ns step limit, since removed), see below | | | `signoff sim signoff/radzic.toml conv_back2back` |
-| wake_time | 5 us | 2.32 us | 2.58 us | 2.14 us | `signoff sim signoff/radzic.toml wake` |
+| conv_out_of_range, VIN = 0.20 V and 0.90 V | DONE, OVR and a clipped code | 0.20 V: DONE and OVR after 8 cycles, code -36045; 0.90 V: stopped at 3.57 us, see below | | | `signoff sim signoff/radzic.toml conv_range` |
+| conv_back_to_back, x = +0.8 then -0.8 | 1% of FS | stopped at 6.6 us in the first conversion, see below | | | `signoff sim signoff/radzic.toml conv_back2back` |
+| wake_time | 5 us | 2.37 us | 2.69 us | 2.17 us | `signoff sim signoff/radzic.toml wake` |
 | bias_startup | 2 us | 0.99 us | 1.32 us | 1.05 us | `signoff sim signoff/radzic.toml bias_start` |
-| sleep_current | 100 nA at ff | | | 7458 nA (missed; VDDA 367 nA, VDDD 7090 nA) | `signoff sim signoff/radzic.toml sleep --corner ff` |
+| sleep_current | 100 nA at ff | | | 7459 nA (missed; VDDA 367 nA, VDDD 7090 nA) | `signoff sim signoff/radzic.toml sleep --corner ff` |
 | logic_bench | 0 failures | 0 | | | `bash benches/logic/run_logic.sh` |
 | logic_reset | 0 unknown outputs | 0 | | | `bash benches/logic/run_reset.sh` |
 | switch_settling (own row) | 25 ns at ss | | 12.3 ns | | `signoff sim signoff/radzic.toml switches --corner ss` |
@@ -59,12 +59,12 @@ The int1 block bench drives int1 through eight transfers from standard-cell latc
 
 No 128-cycle conversion has run to its end in the conv bench yet. The whole macro at tt converts its first cycles (330 to 445 ns each) and then stops with 'timestep too small' after 1 to 6 cycles, where Newton goes to NaN at a point that moves with the step sequence (doc/notes/conv-newton-nan.md). The conv and conv_back2back decks take no step limit, as the run-time budget needs, so in CI each of their runs stops within a few CPU minutes and its rows stay pending. conv_range keeps a 0.5 ns limit, because its watchdog ends the run after a few cycles.
 
-With a 0.5 ns step limit the same conversion ran 53 cycles (mean 378 ns) before it stopped the same way at 22.9 us, after 2451 s of CPU, about 46 s per cycle against the 9 s per cycle that a 20-minute conversion allows. Its 53 bits decimate to x = 0.866, where the ideal loop gives 0.801 for the same count, and a run at x = -0.8 gave -0.819 against -0.797 after 42 cycles, so the chain's accuracy is open too (doc/notes/conv-newton-nan.md, which says how to rebuild that run).
+With a 0.5 ns step limit the same conversion ran 53 cycles (mean 378 ns) before it stopped the same way at 22.9 us, after 2451 s of CPU, about 46 s per cycle against the 9 s per cycle that a 20-minute conversion allows. Its 53 bits decimate to x = 0.866, where the ideal loop gives 0.801 for the same count, and other partial runs at x = 0.8 gave 0.767 and 0.779, so the chain's accuracy is open too (doc/notes/conv-newton-nan.md, which says how to rebuild that run).
 
 | Conversion cost | tt | ss | ff |
 |---|---|---|---|
 | budget for one 128-cycle conversion | 20 CPU min | 30 CPU min | 20 CPU min |
-| measured | not run to its end (46 CPU s per cycle over 53 cycles with a 0.5 ns step limit) | not run to its end | not run to its end |
+| measured | not run to its end (46 CPU s per cycle over 53 cycles with a 0.5 ns step limit) | not run to its end (hung in cycle 2 before the Ci switches became transmission gates) | not run to its end (36 CPU s per cycle over 69 cycles of 210 ns with a 0.5 ns step limit) |
 
 Every row that is not met, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`.
 

@@ -27,6 +27,17 @@ Each of these still stopped between 2.73 and 5.10 us: rshunt=1e9, 10 fF on T3 an
 
 A 0.5 ns step limit (`tran 1n 180u 0 0.5n uic` in place of the tran line of benches/conv.sp) keeps most steps shorter than the detector's edge. At tt, xin = 0.8, with xtrtol 7, the run converted 53 cycles (mean 378 ns, 326 to 446 ns) and then stopped the same way at 22.9 us, after 2451 s of CPU, about 46 s per cycle. With xtrtol 20 it stopped at 10.9 us. Even where it runs, the cost is five times the 9 s per cycle that a 20-minute conversion allows, so the committed conv deck keeps no step limit and the conv rows stay pending.
 
-The bits of these runs also say something about accuracy, although too few cycles ran to separate the error terms cleanly. At x = 0.8 the 53 bits decimate to x = 0.866 by the controller's formula, where the ideal loop gives 0.801 for the same count, and at x = -0.8 (same settings, 42 cycles before the stop) to -0.819 against -0.797. Read as a straight line, that is an offset of about +0.02 in x (+6 mV at the input) and a gain error of about +5%, far more than the int1 block bench's charge offset (-3.2 mV at the input, about -0.01 in x, with the NMOS-only Ci1 switch these runs still had). It must be looked at once a conversion runs to its end.
+At ff the same settings ran 69 cycles (mean 210 ns) at 36 s of CPU per cycle before the same stop. At tt, cshunt=5e-15 with a 2 ns step limit ran 65 cycles before it stopped, and with a 0.5 ns limit it had run past 23 us when the session ended.
+
+The bits of these runs say something about accuracy, although too few cycles ran for a clean figure. Each partial bit stream was decimated by the controller's formula and compared with the ideal loop over the same number of cycles:
+
+| Run (NMOS-only Ci switches) | Cycles | Decimated x | Ideal loop |
+|---|---|---|---|
+| tt, x = 0.8, 0.5 ns limit | 53 | 0.866 | 0.801 |
+| tt, x = -0.8, 0.5 ns limit | 42 | -0.819 | -0.797 |
+| tt, x = 0.8, 2 ns limit, cshunt=5e-15 | 65 | 0.767 | 0.799 |
+| ff, x = 0.8, 0.5 ns limit | 69 | 0.779 | 0.799 |
+
+The results scatter by 0.1 in x at the same input, far more than the int1 block bench's charge offset (-3.2 mV at the input, about -0.01 in x, with the NMOS-only Ci1 switch these runs still had). The chain's accuracy must be looked at once a conversion runs to its end.
 
 Not fixed. A detector and sequencer that stay solvable with long steps, or fewer devices and transitions so that a step limit fits the budget, are still needed.
