@@ -1,15 +1,7 @@
 conv_back2back bench: two 128-cycle conversions back to back with different inputs
-.include $ROOT/spice/radzic.sp
-.include $ROOT/spice/modulator.sp
-.include $ROOT/spice/seq.sp
-.include $ROOT/spice/ctrl.sp
+.include $ROOT/benches/conv_macro.inc
 .param x_first=0.8
 .param x_second=-0.8
-.param vrefv=0.3
-
-* SUPPLIES RAMP FROM ZERO
-vdda vdda 0 pwl(0 0 50n {vdd})
-vddd vddd 0 pwl(0 0 50n {vddd})
 
 * HOST
 * The host lowers START as soon as DONE rises, switches VIN to the second input
@@ -38,7 +30,7 @@ ahost_out [start_d first_done finished_d] [start_level switch_level finished] ho
 .model host_output dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=1n t_fall=1n
 rstart start_level start 100
 
-* INPUT FROM 1 KOHM WITH ITS PAD, REFERENCE FROM 50 OHM WITH 100 NF AT THE PIN
+* INPUT FROM 1 KOHM WITH ITS PAD
 * The source moves from the first to the second input over 100 ns, once the
 * first DONE has risen.
 rswitch switch_level switch_slow 100k
@@ -46,24 +38,9 @@ cswitch switch_slow 0 1p
 bvinsrc vinx 0 v = {vrefv*11/6 + x_first*vrefv} + {(x_second - x_first)*vrefv/vddd}*v(switch_slow)
 rin vinx vin 1k
 cinpad vin 0 2p ic={vrefv*11/6 + x_first*vrefv}
-vrefsrc vrefx 0 {vrefv}
-rref vrefx vref 50
-cref vref 0 100n ic={vrefv}
 
-* BUS: 8 MHZ CLOCK, RESET, CYCLES = 128
-vclk clk 0 pulse(0 {vddd} 0 1n 1n 61.5n 125n)
-vrst rst_n 0 pwl(0 0 200n 0 201n {vddd})
-vcyc0 cyc0 0 0
-vcyc1 cyc1 0 0
-
-xdut vdda vddd 0 vin vref clk rst_n start cyc0 cyc1 done busy ovr
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 radzic
-
-* output pins, pad and wiring estimate
-cdone done 0 50f
+* START pin load
 cstart start 0 50f
-
-.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -1,37 +1,14 @@
-conv_range bench: one 128-cycle conversion outside the DAC range, ended by the watchdog
-.include $ROOT/spice/radzic.sp
-.include $ROOT/spice/modulator.sp
-.include $ROOT/spice/seq.sp
-.include $ROOT/spice/ctrl.sp
+conv_range bench: one 128-cycle conversion outside the input range, ended by DONE
+.include $ROOT/benches/conv_macro.inc
 .param vin_dc=0.9
-.param vrefv=0.3
 
-* SUPPLIES RAMP FROM ZERO
-vdda vdda 0 pwl(0 0 50n {vdd})
-vddd vddd 0 pwl(0 0 50n {vddd})
-
-* INPUT FROM 1 KOHM WITH ITS PAD, REFERENCE FROM 50 OHM WITH 100 NF AT THE PIN
+* INPUT FROM 1 KOHM WITH ITS PAD
 vinsrc vinx 0 {vin_dc}
 rin vinx vin 1k
 cinpad vin 0 2p ic={vin_dc}
-vrefsrc vrefx 0 {vrefv}
-rref vrefx vref 50
-cref vref 0 100n ic={vrefv}
 
-* BUS: 8 MHZ CLOCK, RESET, CYCLES = 128
-* START stays high, as the host holds it until DONE, and the run stops on DONE.
-vclk clk 0 pulse(0 {vddd} 0 1n 1n 61.5n 125n)
-vrst rst_n 0 pwl(0 0 200n 0 201n {vddd})
+* START STAYS HIGH, AS THE HOST HOLDS IT UNTIL DONE
 vstart start 0 pwl(0 0 510n 0 511n {vddd})
-vcyc0 cyc0 0 0
-vcyc1 cyc1 0 0
-
-xdut vdda vddd 0 vin vref clk rst_n start cyc0 cyc1 done busy ovr
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 radzic
-
-* output pins, pad and wiring estimate
-cdone done 0 50f
-covr ovr 0 50f
 
 * END OF RUN
 * The run ends 20 ns after DONE rises, so that OVR and the code have settled.
@@ -41,8 +18,6 @@ asettle done_d finished_d host_settle
 .model host_settle d_buffer rise_delay=20n fall_delay=100p
 ahost_out [finished_d] [finished] host_output
 .model host_output dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=1n t_fall=1n
-
-.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1
