@@ -64,7 +64,7 @@ With a 0.5 ns step limit the same conversion ran 53 cycles (mean 378 ns) before 
 | Conversion cost | tt | ss | ff |
 |---|---|---|---|
 | budget for one 128-cycle conversion | 20 CPU min | 30 CPU min | 20 CPU min |
-| measured | not run to its end (46 CPU s per cycle over 53 cycles with a 0.5 ns step limit) | not run to its end (hung in cycle 2 before the Ci switches became transmission gates) | not run to its end (36 CPU s per cycle over 69 cycles of 210 ns with a 0.5 ns step limit) |
+| measured | not run to its end (46 CPU s per cycle over 53 cycles with a 0.5 ns step limit) | not run to its end (hung in cycle 2 before the Ci switches became transmission gates; a run after that change was past 26.7 us, beyond the hang, when it was stopped unrecorded) | not run to its end (36 CPU s per cycle over 69 cycles of 210 ns with a 0.5 ns step limit) |
 
 Every row that is not met, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`.
 
