@@ -9,8 +9,9 @@ T {THRESHOLD} 660 -340 0 0 0.3 0.3 {}
 T {OUTPUT} 900 -340 0 0 0.3 0.3 {}
 T {The switch sits above the NB unit, so the unit's drain
 rests at VSS while IN is low and td does not depend on how
-long IN was low. Feedback through the switch makes the
-trip regenerative and lets go as soon as IN falls.} 160 300 0 0 0.2 0.2 {}
+long IN was low. No positive feedback: a ramp crossing the
+threshold inside one long time step leaves a chain of
+inverters for Newton to solve, never a latch (doc/notes/conv-newton-nan.md).} 160 300 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -200 0 0 {name=p3 lab=NB}
@@ -35,12 +36,6 @@ C {lab_pin.sym} 120 170 0 0 {name=p15 lab=sink}
 C {lab_pin.sym} 80 200 0 0 {name=p16 lab=NB}
 C {lab_pin.sym} 120 230 0 0 {name=p17 lab=VSS}
 C {lab_pin.sym} 120 200 0 0 {name=p18 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 200 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {feedback, outruns the unit once trip rises} 380 150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 360 170 0 0 {name=p19 lab=sink}
-C {lab_pin.sym} 320 200 0 0 {name=p20 lab=trip}
-C {lab_pin.sym} 360 230 0 0 {name=p21 lab=VSS}
-C {lab_pin.sym} 360 200 0 0 {name=p22 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 560 100 0 0 {name=C1 model=cap_cmim w=2.65e-6 l=2.65e-6 m=1 spiceprefix=X}
 T {11 fF, with about 2 fF of device load: td = 10 ns at 1 uA} 580 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 70 0 0 {name=p23 lab=ramp}

@@ -41,7 +41,7 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
      - An input just beyond the DAC range drove Vo2 out of the sink's compliance, ZCD2 never fired and BUSY stayed high.
      - serious
      - The controller's watchdog ends a conversion whose CYC stops for 16 CLK, powers the modulator down and returns DONE with OVR and a clipped code.
-     - ``logic`` (watchdog case). ``conv_out_of_range`` (bench ``conv_range``): at VIN = 0.20 V the watchdog ends the run after 8 cycles with DONE, OVR and code -36045. At 0.90 V (x = 1.17, inside the DAC span) the run stops with 'timestep too small' as every conversion does (DR-13), so the row is pending.
+     - ``logic`` (watchdog case). ``conv_out_of_range`` (bench ``conv_range``): at VIN = 0.20 V the watchdog ends the run after 8 cycles with DONE, OVR and code -36045. At 0.90 V (x = 1.17, inside the DAC span) the watchdog ends it after 12 cycles with DONE, OVR and code +36045, now that the step-control probes carry the run (DR-13). Both from ``signoff sim signoff/radzic.toml conv_range --corner tt --samples 0`` this session; met.
    * - DR-7
      - Fine overshoot against noise: the detector delay needed for the old overshoot budget broke the noise budget.
      - serious
@@ -65,8 +65,8 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
    * - DR-11
      - CPU time of about 17 conversion transients was underestimated.
      - moderate
-     - The conv bench stops on DONE. XSPICE lowers the simulator's truncation tolerance for the whole circuit when d_cosim is present, and the decks set it back (``set xtrtol=7``). The sequencer now has 193 transistors and three delay cells in place of 460 and six (DR-13). The case still holds: the CPU time per cycle is measured, but no conversion has run to its end.
-     - The timed runs recorded in the README (section Whole-macro runs). ``conv`` rows: pending.
+     - The conv bench stops on DONE. XSPICE lowers the simulator's truncation tolerance for the whole circuit when d_cosim is present, and the decks set it back (``set xtrtol=7``). The sequencer now has 193 transistors and three delay cells in place of 460 and six (DR-13). The case still holds: a whole conversion costs 67 to 70 CPU minutes at tt and 60 at ff, three to four times the budget (doc/notes/conv-cost.md).
+     - The timed runs recorded in the README (section Whole-macro runs). ``conv`` rows: pending, because CI's bench limit stops the runs.
    * - DR-12
      - At tt the coarse overshoot could exceed the early threshold (deadlock) or leave a 200 ns fine phase.
      - serious
@@ -90,8 +90,8 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
    * - DR-13
      - The whole-macro transient stopped 2.68 us in at tt. Newton diverged to NaN at the onset of the detector's Schmitt-trigger regeneration, and every retry started from the NaN. A conversion would also have cost about 60 CPU minutes.
      - serious
-     - The Schmitt trigger is gone. The detector ends in a slew-limited third stage (T3) and a NAND with the auto-zero signal, so ZC rises in 0.15 to 0.40 ns with no positive feedback (doc/notes/int1-zc-chain-solver.md). The sequencer is one shared transfer engine of 193 transistors and three delay cells (doc/blocks.md). The conv decks have no step limit. Not fixed: the whole macro still stops with a NaN after a few cycles, at points that move with the step sequence (doc/notes/conv-newton-nan.md).
-     - ``conv`` at tt, ss and ff with the CPU time in the README. Pending.
+     - The Schmitt trigger is gone. The detector ends in a slew-limited third stage (T3) and a NAND with the auto-zero signal, so ZC rises in 0.15 to 0.40 ns with no positive feedback (doc/notes/int1-zc-chain-solver.md). The sequencer is one shared transfer engine of 193 transistors and three delay cells (doc/blocks.md). The conv decks have no step limit. That alone still stopped with a NaN after a few cycles, wherever a long step on a ramp held a switching cascade up to a latch. Fixed by a delay cell without positive feedback and by step-control probes in the conversion benches (``benches/step_probes.inc``), bench elements that load no node and shorten the steps in proportion to the distance from each crossing (doc/notes/conv-newton-nan.md).
+     - ``conv`` at tt (x = -0.8, 0, +0.8) and ff (+0.8) ran whole 128-cycle conversions this session, with the CPU time in the README. At ss the conversion stalls on int2's preset headroom (doc/notes/conv-ss-stall.md). The rows stay pending in CI for their cost (DR-11).
    * - DR-14
      - The coarse sink started before the detector had released after the preset (1.5 ns margin at tt), and at ss one coarse phase ended at once and its fine phase started 62 mV high.
      - serious

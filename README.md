@@ -27,13 +27,15 @@ The analog leaf cells (int1, int2, cmp, bias, dly) are xschem schematics in `cel
 
 ## Results
 
-Every figure below comes from the schematic with the kit's devices, estimated wire loads and junction areas from the kit's device model. None comes from a layout, because nothing is drawn yet. The run that made each figure is named beside it, and a run with no corner runs at all three. The rows of the specification come from the last run of `.ci/run`, the int1 block figures from the same bench run by hand.
+Every figure below comes from the schematic with the kit's devices, estimated wire loads and junction areas from the kit's device model. None comes from a layout, because nothing is drawn yet. The run that made each figure is named beside it, and a run with no corner runs at all three. The rows of the specification come from the last run of `.ci/run`, except the conversion rows, which come from the `signoff sim` runs of this session named beside them, because a conversion costs more than CI's bench limit (section Whole-macro runs).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| conv_typical, error at -0.8, 0 and +0.8 of FS | 1% of FS | no conversion has run to its end, see below | | | `signoff sim signoff/radzic.toml conv --corner tt --samples 0` |
-| conv_out_of_range, VIN = 0.20 V and 0.90 V | DONE, OVR and a clipped code | 0.20 V: DONE and OVR after 8 cycles, code -36045; 0.90 V: stopped at 3.57 us, see below | | | `signoff sim signoff/radzic.toml conv_range` |
-| conv_back_to_back, x = +0.8 then -0.8 | 1% of FS | stopped at 6.6 us in the first conversion, see below | | | `signoff sim signoff/radzic.toml conv_back2back` |
+| conv_typical, error at -0.8, 0 and +0.8 of FS | 1% of FS | -0.33%, -0.49%, -0.50% (met outside CI; each conversion took 67 to 70 CPU min, so CI's 20-minute bench limit leaves the row pending) | | | `signoff sim signoff/radzic.toml conv --corner tt --samples 0` |
+| conv_corners, error at +0.8 of FS (nominal devices, no mismatch yet) | 1% of FS | -0.50% | watchdog ended the run at 41.8 us with OVR: a cycle stalled (missed) | -0.63% | `signoff sim signoff/radzic.toml conv --corner ss --samples 0 --at xin=0.8` (and ff) |
+| conv_out_of_range, VIN = 0.20 V and 0.90 V | DONE, OVR and a clipped code | 0.20 V: DONE and OVR after 8 cycles, code -36045; 0.90 V: DONE and OVR after 12 cycles, code +36045 | | | `signoff sim signoff/radzic.toml conv_range --corner tt --samples 0` |
+| conv_back_to_back, x = +0.8 then -0.8 | 1% of FS | not run this session (two conversions, about 140 CPU min) | | | `signoff sim signoff/radzic.toml conv_back2back` |
+| cycle_slow, mean cycle over 128 cycles | 1000 ns at ss | 410 to 429 ns | not measured: the run stalled in cycle 57; its first 56 cycles averaged 660 ns | 229 ns | the conv runs above |
 | wake_time | 5 us | 2.37 us | 2.69 us | 2.17 us | `signoff sim signoff/radzic.toml wake` |
 | bias_startup | 2 us | 0.99 us | 1.32 us | 1.05 us | `signoff sim signoff/radzic.toml bias_start` |
 | sleep_current | 100 nA at ff | | | 7459 nA (missed; VDDA 367 nA, VDDD 7090 nA) | `signoff sim signoff/radzic.toml sleep --corner ff` |
@@ -57,14 +59,24 @@ The int1 block bench drives int1 through eight transfers from standard-cell latc
 
 ## Whole-macro runs
 
-No 128-cycle conversion has run to its end in the conv bench yet. The whole macro at tt converts its first cycles (330 to 445 ns each) and then stops with 'timestep too small' after 1 to 6 cycles, where Newton goes to NaN at a point that moves with the step sequence (doc/notes/conv-newton-nan.md). The conv and conv_back2back decks take no step limit, as the run-time budget needs, so in CI each of their runs stops within a few CPU minutes and its rows stay pending. conv_range keeps a 0.5 ns limit, because its watchdog ends the run after a few cycles.
+The conversion decks (conv, conv_back2back, conv_range) include `benches/step_probes.inc`: bench elements that read the detectors' inputs, their last analog stage and the delay cells' ramps, load no node of the macro, and make the simulator's step control shorten its steps in proportion to the distance from each crossing. Without them a long time step on a ramp could hold a whole switching cascade up to a latch, Newton went to NaN in the kit's OSDI models, and no run got past a few cycles. With them, and with a delay cell that no longer feeds its threshold stage back into its ramp, whole conversions run (doc/notes/conv-newton-nan.md has each stop and each variant tried).
 
-With a 0.5 ns step limit the same conversion ran 53 cycles (mean 378 ns) before it stopped the same way at 22.9 us, after 2451 s of CPU, about 46 s per cycle against the 9 s per cycle that a 20-minute conversion allows. Its 53 bits decimate to x = 0.866, where the ideal loop gives 0.801 for the same count, and other partial runs at x = 0.8 gave 0.767 and 0.779, so the chain's accuracy is open too (doc/notes/conv-newton-nan.md, which says how to rebuild that run).
+| Conversion, 128 cycles, this session | Code | Ideal code | Error | Mean cycle | CPU |
+|---|---|---|---|---|---|
+| tt, x = -0.8 | -26428 | -26214 | -0.33% of FS | 428.5 ns | 4204 s |
+| tt, x = 0 | -318 | 0 | -0.49% of FS | 416.8 ns | 4164 s |
+| tt, x = +0.8 | 25889 | 26214 | -0.50% of FS | 410.0 ns | 4022 s |
+| ff, x = +0.8 | 25802 | 26214 | -0.63% of FS | 228.8 ns | 3612 s |
+| ss, x = +0.8 | +36045, OVR | 26214 | the watchdog ended the run at 41.8 us: a cycle stalled | | 1906 s to the stop |
+
+Runs: `signoff sim signoff/radzic.toml conv --corner tt --samples 0`, and `--corner ss` and `--corner ff` with `--samples 0 --at xin=0.8`, five runs side by side on this machine's eight cores. The errors at tt are mostly an offset of about -0.45% of FS (-2.7 mV at the input), which the int1 block bench's charge error (-1.4 mV) and fine overshoot (0.45 to 0.53 mV at X, every transfer) account for in part. The stall at ss is open (doc/notes/conv-ss-stall.md).
 
 | Conversion cost | tt | ss | ff |
 |---|---|---|---|
 | budget for one 128-cycle conversion | 20 CPU min | 30 CPU min | 20 CPU min |
-| measured | not run to its end (46 CPU s per cycle over 53 cycles with a 0.5 ns step limit) | not run to its end (hung in cycle 2 before the Ci switches became transmission gates; a run after that change was past 26.7 us, beyond the hang, when it was stopped unrecorded) | not run to its end (36 CPU s per cycle over 69 cycles of 210 ns with a 0.5 ns step limit) |
+| measured (runs above) | 67 to 70 CPU min (31 to 33 CPU s per cycle) | not run to its end | 60 CPU min |
+
+The cost is three to four times the budget (doc/notes/conv-cost.md has the attempts). The conv rows run 14 conversions and conv_back2back a pair, so CI gives those benches 20 minutes each to stay under 90 minutes; their runs stop there, and conv_typical, conv_corners, cycle_slow and conv_back_to_back stay in `signoff/pending` with the figures above until a conversion fits the budget.
 
 Every row that is not met, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`.
 
@@ -78,7 +90,7 @@ Build every netlist, the controller's cosimulation library and its gate netlist,
 
     make && signoff sim signoff/radzic.toml conv --corner tt --samples 0 --at xin=0.8
 
-The run's deck, log and figures land in build/signoff/radzic/spec/conv/tt_xin_0.8/, and the summary table in build/signoff/radzic/spec/table.md. As the section above says, it stops within a few CPU minutes today.
+The run's deck, log and figures land in build/signoff/radzic/spec/conv/tt_xin_0.8/, and the summary table in build/signoff/radzic/spec/table.md. It takes about 70 CPU minutes on one core today (section Whole-macro runs); the bench's limit of 20 minutes stops it, so raise `minutes` of the conv bench in signoff/radzic.toml for a run by hand.
 
 Run the tests (pytest from a virtual environment under build/venv that the Makefile makes with numpy, scipy and pytest from PyPI, then the controller's self-checking bench and its reset test):
 

@@ -26,7 +26,7 @@ The unit current comes from a constant-gm reference, so it is about 0.6 of typic
 | int1 | VDDA VSS VIN VREF VS VR NB PB NCAS RST Y S B T P C F VO ZC |
 | int2 | VDDA VSS VIN VREF VS VR VO1 VR1 NB PB NCAS RST Y S B T P C F VO ZC |
 
-- dly: OUT rises a delay td after IN rises and falls within about 1 ns of IN falling. td is about 10 ns at tt and follows the unit current.
+- dly: OUT rises a delay td after IN rises and falls within about 1 ns of IN falling. td is about 10 ns at tt (14.7 ns at ss, 8.2 ns at ff) and follows the unit current. The cell is a ramp and a chain of inverters with no positive feedback, so a ramp that crosses the threshold inside one long time step leaves no latch for the solver (doc/notes/conv-newton-nan.md).
 - cmp: a StrongARM latch with INP on Vo2 and INN on VR2, clocked by LAT high. An SR latch of NAND gates holds Y. VALID is high once the latch has decided and low while LAT is low. RST high sets Y = 1 (y = +1).
 - int1, int2: S closes the top-plate and held-reference switches to VS and auto-zeroes the detector. B connects the bottom plates to their sampling levels and T to their transfer levels. T also joins the integrating capacitor to X, which it leaves while the cell samples, so that kicks on X and VS never reach the stored state. int2 latches Y while T is high, because the comparator decides before T2 falls. P presets VO to VDDA. C enables the coarse sink. The early-threshold step is applied when T rises and removed when C falls, held by a small latch in the cell, so the detector releases after the preset only once X is above the early threshold. The step is a capacitor ratio of VREF (int1 280 fF, int2 173 fF, against the held reference), so it does not follow VDDA. F enables the fine sink. RST resets the integrating capacitor (VO to VR) and is high during the start phase P0. Y is the bit fed back (1 for y = +1). ZC is high while X is below its held reference (tripped). ZC has no meaning while S or P is high.
 

@@ -40,4 +40,43 @@ The bits of these runs say something about accuracy, although too few cycles ran
 
 The results scatter by 0.1 in x at the same input, far more than the int1 block bench's charge offset (-3.2 mV at the input, about -0.01 in x, with the NMOS-only Ci1 switch these runs still had). The chain's accuracy must be looked at once a conversion runs to its end.
 
-Not fixed. A detector and sequencer that stay solvable with long steps, or fewer devices and transitions so that a step limit fits the budget, are still needed.
+Not fixed by the runs above. A detector and sequencer that stay solvable with long steps, or fewer devices and transitions so that a step limit fits the budget, were still needed.
+
+## What each stop was (this session's runs)
+
+A conv run that saves the detectors' inner nodes (T2, T3, ZA, ZC) showed what the long step crossed at each stop (tt, xin = 0.8, the committed deck with extra save lines):
+
+| Stop | Phase | What the fatal step held |
+|---|---|---|
+| 3.86 us | int1 fine | X fell 0.2 mV below H in a 4.2 ns step; T2 was at 0.74 V and falling 50 mV/ns, so the next step held T3, the output gate and the sequencer's reaction |
+| 2.57 us, 6.83 us | int1 coarse | X approached H at 3 mV/ns in 5 to 6 ns steps; T2 had not moved yet, so the next step held the whole detector |
+| 8.46 us | int1 recovery | 12 ns after the coarse trip, in 1 ns steps: the second delay cell's ramp crossed its threshold, whose stage fed back into the ramp (positive feedback), and F1 followed |
+| 4.84 us | int2 recovery | int2's detector released after the step was removed; T2 rose 0.1 V per 0.9 ns step through T3's threshold |
+| 2.95 us, 7.33 us | int2 fine | T3 crawled at 0.3 V/ns through the output NAND's threshold; ZA was half way, ZC had started, and the next 0.15 to 0.2 ns step held ZC, the sequencer's gates and the LAT latch |
+
+So the stop is not one node: it is whatever switching cascade ends in a latch (the sequencer's request, released, coarse_done and LAT latches, the comparator) inside one step, started by a slow analog crossing whose approach the truncation-error control does not see. A ramp is a straight line to that control, so steps double up to the edge of a crossing and one lands across it. Once the cascade has started, its own edges keep the steps short; the danger is only the first step.
+
+## Fix: a delay cell without positive feedback, and step-control probes in the bench
+
+1. The delay cell's feedback device (M4, from the threshold stage back into the ramp's sink) is gone from cells/dly.sch. With it, a ramp crossing the threshold inside one step left a latch for Newton to solve. Without it the cell is a ramp and a chain of inverters. The delay moved little: 10.0 ns at tt, 14.7 ns at ss and 8.2 ns at ff in benches/blocks/dly_tb.sp (hand runs at the three corners).
+2. benches/step_probes.inc, included by benches/conv_macro.inc, gives the truncation-error control a view of each crossing. A probe is a behavioural current source into 1 ohm and 10 pF; it reads node voltages of the macro and loads none. Its charge is 0.1 pC * ln(1 + d^2/eps^2), where d is the distance from the point where a gain chain switches, so the step shrinks in proportion to d as the crossing nears (a geometric approach in a few dozen steps) and grows again after it. Probes: X - H of each integrator (eps 0.2 mV), T3 of each detector against half the supply (eps 50 mV, the input of its output NAND), and each delay cell's ramp against 0.45 V (eps 0.1 V). The integrator probes are weighted by the integrator's T and the delay-cell probes by the cell's input, so they act only while a crossing can come; without that weighting an idle X resting near H turned every small disturbance into steps of a few picoseconds and doubled the cost.
+
+What the probes are not: they are not in the macro, they change no voltage or current of it, and they impose no step limit where nothing is crossing.
+
+What was tried on the way (tt, xin = 0.8, runs to 6 to 14 us):
+
+| Variant | Result |
+|---|---|
+| no probes, old delay cell | stopped at 3.86 us |
+| no probes, new delay cell | stopped at 4.15 us |
+| probes on X - H only | stopped at 2.44 to 4.84 us |
+| probes on T2 against 0.6 V only | stopped at 6.83 and 8.46 us |
+| probes on X - H and T2 | past 10 us, 28 CPU s per cycle |
+| probes on X - H and the delay cells, 2 ns step limit | past 12 us, 38 CPU s per cycle |
+| probes on X - H, T3 against both rails, delay cells | stopped at 2.95 and 7.33 us (int2 fine: T3 between the rails, where those probes are flat) |
+| the same with reltol 1e-3 | hung: int1 stayed tripped after two cycles until the watchdog ended the run |
+| the same with chgtol 1e-16 | about twice the points, no gain in robustness |
+| weighted probes, T3 against both rails, xtrtol 15 | stopped at 4.77 us (int1 fine, 0.3 to 1.4 ns steps) |
+| weighted probes, T3 against both rails, reltol 3e-4 | stopped at 5.98 us |
+| committed set (weighted probes, T3 against half the supply) | past 6 to 8 us in four runs; then whole conversions at tt and ff (README, Whole-macro runs) |
+
