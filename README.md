@@ -42,9 +42,9 @@ Every figure below comes from the schematic with the kit's devices, estimated wi
 | logic_bench | 0 failures | 0 | | | `bash benches/logic/run_logic.sh` |
 | logic_reset | 0 unknown outputs | 0 | | | `bash benches/logic/run_reset.sh` |
 | switch_settling (own row) | 25 ns at ss | | 12.3 ns | | `signoff sim signoff/radzic.toml switches --corner ss` |
-| int1_fine_start (own row) | at least 2 mV | 7.05 mV | 9.35 mV | 2.58 mV | `signoff sim signoff/radzic.toml int1_block` |
-| int1_fine_start_high (own row) | 4.5 mV at ss | 10.52 mV | 12.56 mV (missed) | 6.27 mV | `signoff sim signoff/radzic.toml int1_block` |
-| int1_vs_step (own row) | 100 uV | 15.4 uV | 5.1 uV | 17.7 uV | `signoff sim signoff/radzic.toml int1_block` |
+| int1_fine_start (own row) | at least 2 mV | 7.03 mV | 9.34 mV | 2.57 mV | `signoff sim signoff/radzic.toml int1_block` |
+| int1_fine_start_high (own row) | 4.5 mV at ss | 10.52 mV | 12.56 mV (missed) | 6.28 mV | `signoff sim signoff/radzic.toml int1_block` |
+| int1_vs_step (own row) | 100 uV | 15.0 uV | 1.6 uV | 15.5 uV | `signoff sim signoff/radzic.toml int1_block` |
 
 The int1 block bench drives int1 through eight transfers from standard-cell latches and three delay cells with the sequencer's rules, with the bias cell and int2 as its load. Its other figures:
 
@@ -52,10 +52,10 @@ The int1 block bench drives int1 through eight transfers from standard-cell latc
 |---|---|---|---|
 | longest coarse phase | 94 ns | 153 ns | 65 ns |
 | longest fine phase | 227 ns | 352 ns | 102 ns |
-| fine overshoot at X | 452 to 529 uV | 533 to 673 uV | 456 to 586 uV |
+| fine overshoot at X | 452 to 529 uV | 535 to 673 uV | 456 to 585 uV |
 | mean charge error, input-referred | -1.38 mV | -1.72 mV | -1.42 mV |
-| spread of the charge error over seven transfers | 182 uV | 293 uV | 492 uV |
-| CPU time of the bench | 341 s | 358 s | 343 s |
+| spread of the charge error over seven transfers | 182 uV | 291 uV | 490 uV |
+| CPU time of the bench (in CI, eight runs at once) | 260 s | 259 s | 229 s |
 
 ## Whole-macro runs
 
@@ -69,14 +69,14 @@ The conversion decks (conv, conv_back2back, conv_range) include `benches/step_pr
 | ff, x = +0.8 | 25802 | 26214 | -0.63% of FS | 228.8 ns | 3612 s |
 | ss, x = +0.8 | +36045, OVR | 26214 | the watchdog ended the run at 41.8 us: a cycle stalled | | 1906 s to the stop |
 
-Runs: `signoff sim signoff/radzic.toml conv --corner tt --samples 0`, and `--corner ss` and `--corner ff` with `--samples 0 --at xin=0.8`, five runs side by side on this machine's eight cores. The errors at tt are mostly an offset of about -0.45% of FS (-2.7 mV at the input), which the int1 block bench's charge error (-1.4 mV) and fine overshoot (0.45 to 0.53 mV at X, every transfer) account for in part. The stall at ss is open (doc/notes/conv-ss-stall.md).
+Runs: `signoff sim signoff/radzic.toml conv --corner tt --samples 0`, and `--corner ss` and `--corner ff` with `--samples 0 --at xin=0.8`, five runs side by side with up to four other simulations on this machine's eight cores, so the CPU times include some sharing of the machine. The errors at tt are mostly an offset of about -0.45% of FS (-2.7 mV at the input), which the int1 block bench's charge error (-1.4 mV) and fine overshoot (0.45 to 0.53 mV at X, every transfer) account for in part. The stall at ss is open (doc/notes/conv-ss-stall.md).
 
 | Conversion cost | tt | ss | ff |
 |---|---|---|---|
 | budget for one 128-cycle conversion | 20 CPU min | 30 CPU min | 20 CPU min |
 | measured (runs above) | 67 to 70 CPU min (31 to 33 CPU s per cycle) | not run to its end | 60 CPU min |
 
-The cost is three to four times the budget (doc/notes/conv-cost.md has the attempts). The conv rows run 14 conversions and conv_back2back a pair, so CI gives those benches 20 minutes each to stay under 90 minutes; their runs stop there, and conv_typical, conv_corners, cycle_slow and conv_back_to_back stay in `signoff/pending` with the figures above until a conversion fits the budget.
+The cost is three to four times the budget (doc/notes/conv-cost.md has the attempts). The conv rows run 14 conversions and conv_back2back a pair, so CI gives those benches 20 minutes each to stay under 90 minutes; their runs stop there, and conv_typical, conv_corners, cycle_slow and conv_back_to_back stay in `signoff/pending` with the figures above until a conversion fits the budget. The last `.ci/run` on a clean clone, with an empty HOME, took 61 minutes on eight cores and ended in SIGNOFF OPEN with 8 of 21 rows met and both planted faults caught.
 
 Every row that is not met, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`.
 
