@@ -8,7 +8,7 @@
 * switches. The truncation-error control of ngspice reads that charge like
 * any other, so the time step shrinks in proportion to d as d goes to zero
 * and grows again once the crossing is past: each approach takes a few dozen
-* steps, and no step is long enough to hold a whole crossing.
+* steps, and the step that reaches a crossing is short.
 *
 * Why: the kit's MOS models run through OSDI without limiting of terminal
 * voltages, so a Newton solve that must take a detector, the logic after it
