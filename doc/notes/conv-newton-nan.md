@@ -52,7 +52,7 @@ A conv run that saves the detectors' inner nodes (T2, T3, ZA, ZC) showed what th
 | 2.57 us, 6.83 us | int1 coarse | X approached H at 3 mV/ns in 5 to 6 ns steps; T2 had not moved yet, so the next step held the whole detector |
 | 8.46 us | int1 recovery | 12 ns after the coarse trip, in 1 ns steps: the second delay cell's ramp crossed its threshold, whose stage fed back into the ramp (positive feedback), and F1 followed |
 | 4.84 us | int2 recovery | int2's detector released after the step was removed; T2 rose 0.1 V per 0.9 ns step through T3's threshold |
-| 2.95 us, 7.33 us | int2 fine | T3 crawled at 0.3 V/ns through the output NAND's threshold; ZA was half way, ZC had started, and the next 0.15 to 0.2 ns step held ZC, the sequencer's gates and the LAT latch |
+| 2.95 us, 7.33 us (with probes of earlier shapes) | int2 fine | T3 crawled at 0.3 V/ns through the output NAND's threshold; ZA was half way, ZC had started, and the next 0.15 to 0.2 ns step held ZC, the sequencer's gates and the LAT latch |
 
 So the stop is not one node: it is whatever switching cascade ends in a latch (the sequencer's request, released, coarse_done and LAT latches, the comparator) inside one step, started by a slow analog crossing whose approach the truncation-error control does not see. A ramp is a straight line to that control, so steps double up to the edge of a crossing and one lands across it. Once the cascade has started, its own edges keep the steps short; the danger is only the first step.
 
@@ -69,14 +69,16 @@ What was tried on the way (tt, xin = 0.8, runs to 6 to 14 us):
 |---|---|
 | no probes, old delay cell | stopped at 3.86 us |
 | no probes, new delay cell | stopped at 4.15 us |
-| probes on X - H only | stopped at 2.44 to 4.84 us |
+| probes on X - H only | stopped at 2.81 us (old delay cell) and 4.84 us (new) |
 | probes on T2 against 0.6 V only | stopped at 6.83 and 8.46 us |
-| probes on X - H and T2 | past 10 us, 28 CPU s per cycle |
+| probes on X - H and T2 against 0.6 V | past 10 us, 28 CPU s per cycle, stopped by hand |
 | probes on X - H and the delay cells, 2 ns step limit | past 12 us, 38 CPU s per cycle |
-| probes on X - H, T3 against both rails, delay cells | stopped at 2.95 and 7.33 us (int2 fine: T3 between the rails, where those probes are flat) |
+| probes on X - H, T2 against 0.6 V and the delay cells | stopped at 7.33 us (int2 fine: its T3 switches the NAND with T2 near 0.2 V, away from the probe's centre) |
+| probes on X - H, T3 against both rails and the delay cells | past 8.8 us, stopped by hand |
 | the same with reltol 1e-3 | hung: int1 stayed tripped after two cycles until the watchdog ended the run |
-| the same with chgtol 1e-16 | about twice the points, no gain in robustness |
-| weighted probes, T3 against both rails, xtrtol 15 | stopped at 4.77 us (int1 fine, 0.3 to 1.4 ns steps) |
-| weighted probes, T3 against both rails, reltol 3e-4 | stopped at 5.98 us |
+| the same with chgtol 1e-16 | about 1.6 times slower, no gain seen to 6 us |
+| the same, weighted by T and by the delay cells' inputs | stopped at 2.95 us (int2 fine: T3 between the rails, where those probes are flat) |
+| the weighted set with xtrtol 15 | stopped at 4.77 us (int1 fine, 0.3 to 1.4 ns steps) |
+| the weighted set with reltol 3e-4 | stopped at 5.98 us |
 | committed set (weighted probes, T3 against half the supply) | past 6 to 8 us in four runs; then whole conversions at tt and ff (README, Whole-macro runs) |
 
