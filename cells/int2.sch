@@ -93,7 +93,7 @@ C {lab_pin.sym} 420 530 0 1 {name=l41 lab=VSS}
 T {Vo2 wiring to the comparator,
 estimate} 530 450 0 0 0.2 0.2 {}
 T {TOP PLATE AND HELD REFERENCE} -60 710 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 820 0 0 {name=MCI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 820 0 0 {name=MCI l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 820 0 0 {name=l42 lab=T}
 N 20 790 20 770 {lab=XI}
 C {lab_pin.sym} 20 770 0 1 {name=l43 lab=XI}
@@ -104,8 +104,11 @@ N 26 820 26 860 {lab=VSS}
 C {lab_pin.sym} 26 860 0 1 {name=l45 lab=VSS}
 T {Ci2 joins X only while T is high,
 so kicks on X and VS2 during
-sampling never reach w2} 110 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 970 0 0 {name=MCIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+sampling never reach w2. 2 um with the
+4 um PMOS: X2 follows the preset in about
+1.5 ns at ss, well inside the 15 ns preset
+(0.5/1 um left X2 short, conv-ss-stall.md)} 110 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 970 0 0 {name=MCIP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 970 0 0 {name=l900 lab=TN}
 N 20 940 20 920 {lab=XI}
 C {lab_pin.sym} 20 920 0 1 {name=l901 lab=XI}
