@@ -356,7 +356,7 @@ C {lab_pin.sym} 2286 860 0 1 {name=l138 lab=VSS}
 T {wide pair keeps the tail out of
 triode at 0.35 V} 2370 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2680 820 0 0 {name=MB_S1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2660 820 0 0 {name=l139 lab=VS1}
+C {lab_pin.sym} 2660 820 0 0 {name=l139 lab=FB_S1}
 N 2700 790 2700 770 {lab=D_S1}
 C {lab_pin.sym} 2700 770 0 1 {name=l140 lab=D_S1}
 N 2700 850 2700 890 {lab=TL_S1}
@@ -385,7 +385,7 @@ N 1860 1000 1866 1000 {lab=VDDA}
 N 1866 1000 1866 1040 {lab=VDDA}
 C {lab_pin.sym} 1866 1040 0 1 {name=l150 lab=VDDA}
 T {matches MLD} 1950 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2260 1000 0 0 {name=MPU_S1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 1000 0 0 {name=MPU_S1 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2240 1000 0 0 {name=l151 lab=G_S1}
 N 2280 970 2280 950 {lab=VDDA}
 C {lab_pin.sym} 2280 950 0 1 {name=l152 lab=VDDA}
@@ -394,8 +394,9 @@ C {lab_pin.sym} 2280 1070 0 1 {name=l153 lab=VS1}
 N 2280 1000 2286 1000 {lab=VDDA}
 N 2286 1000 2286 1040 {lab=VDDA}
 C {lab_pin.sym} 2286 1040 0 1 {name=l154 lab=VDDA}
-T {pull-up, L 0.5 for low leakage at
-ff} 2370 980 0 0 0.2 0.2 {}
+T {pull-up, W/L 8 keeps the clamp
+ratio, half the old gate area moves
+the G pole clear of unity gain} 2370 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2680 1000 0 0 {name=MCL_S1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2660 1000 0 0 {name=l155 lab=G_S1}
 N 2700 970 2700 950 {lab=VDDA}
@@ -530,7 +531,7 @@ C {lab_pin.sym} 2286 1930 0 1 {name=l204 lab=VSS}
 T {wide pair keeps the tail out of
 triode at 0.35 V} 2370 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2680 1890 0 0 {name=MB_S2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2660 1890 0 0 {name=l205 lab=VS2}
+C {lab_pin.sym} 2660 1890 0 0 {name=l205 lab=FB_S2}
 N 2700 1860 2700 1840 {lab=D_S2}
 C {lab_pin.sym} 2700 1840 0 1 {name=l206 lab=D_S2}
 N 2700 1920 2700 1960 {lab=TL_S2}
@@ -559,7 +560,7 @@ N 1860 2070 1866 2070 {lab=VDDA}
 N 1866 2070 1866 2110 {lab=VDDA}
 C {lab_pin.sym} 1866 2110 0 1 {name=l216 lab=VDDA}
 T {matches MLD} 1950 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2260 2070 0 0 {name=MPU_S2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 2070 0 0 {name=MPU_S2 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2240 2070 0 0 {name=l217 lab=G_S2}
 N 2280 2040 2280 2020 {lab=VDDA}
 C {lab_pin.sym} 2280 2020 0 1 {name=l218 lab=VDDA}
@@ -568,8 +569,9 @@ C {lab_pin.sym} 2280 2140 0 1 {name=l219 lab=VS2}
 N 2280 2070 2286 2070 {lab=VDDA}
 N 2286 2070 2286 2110 {lab=VDDA}
 C {lab_pin.sym} 2286 2110 0 1 {name=l220 lab=VDDA}
-T {pull-up, L 0.5 for low leakage at
-ff} 2370 2050 0 0 0.2 0.2 {}
+T {pull-up, W/L 8 keeps the clamp
+ratio, half the old gate area moves
+the G pole clear of unity gain} 2370 2050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2680 2070 0 0 {name=MCL_S2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2660 2070 0 0 {name=l221 lab=G_S2}
 N 2700 2040 2700 2020 {lab=VDDA}
@@ -704,7 +706,7 @@ C {lab_pin.sym} 4126 330 0 1 {name=l270 lab=VSS}
 T {wide pair keeps the tail out of
 triode at 0.35 V} 4210 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 290 0 0 {name=MB_R1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4500 290 0 0 {name=l271 lab=VR1}
+C {lab_pin.sym} 4500 290 0 0 {name=l271 lab=FB_R1}
 N 4540 260 4540 240 {lab=D_R1}
 C {lab_pin.sym} 4540 240 0 1 {name=l272 lab=D_R1}
 N 4540 320 4540 360 {lab=TL_R1}
@@ -733,7 +735,7 @@ N 3700 470 3706 470 {lab=VDDA}
 N 3706 470 3706 510 {lab=VDDA}
 C {lab_pin.sym} 3706 510 0 1 {name=l282 lab=VDDA}
 T {matches MLD} 3790 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4100 470 0 0 {name=MPU_R1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 470 0 0 {name=MPU_R1 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4080 470 0 0 {name=l283 lab=G_R1}
 N 4120 440 4120 420 {lab=VDDA}
 C {lab_pin.sym} 4120 420 0 1 {name=l284 lab=VDDA}
@@ -742,8 +744,9 @@ C {lab_pin.sym} 4120 540 0 1 {name=l285 lab=VR1}
 N 4120 470 4126 470 {lab=VDDA}
 N 4126 470 4126 510 {lab=VDDA}
 C {lab_pin.sym} 4126 510 0 1 {name=l286 lab=VDDA}
-T {pull-up, L 0.5 for low leakage at
-ff} 4210 450 0 0 0.2 0.2 {}
+T {pull-up, W/L 8 keeps the clamp
+ratio, half the old gate area moves
+the G pole clear of unity gain} 4210 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4520 470 0 0 {name=MCL_R1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4500 470 0 0 {name=l287 lab=G_R1}
 N 4540 440 4540 420 {lab=VDDA}
@@ -878,7 +881,7 @@ C {lab_pin.sym} 4126 1400 0 1 {name=l336 lab=VSS}
 T {wide pair keeps the tail out of
 triode at 0.35 V} 4210 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 1360 0 0 {name=MB_R2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4500 1360 0 0 {name=l337 lab=VR2}
+C {lab_pin.sym} 4500 1360 0 0 {name=l337 lab=FB_R2}
 N 4540 1330 4540 1310 {lab=D_R2}
 C {lab_pin.sym} 4540 1310 0 1 {name=l338 lab=D_R2}
 N 4540 1390 4540 1430 {lab=TL_R2}
@@ -907,7 +910,7 @@ N 3700 1540 3706 1540 {lab=VDDA}
 N 3706 1540 3706 1580 {lab=VDDA}
 C {lab_pin.sym} 3706 1580 0 1 {name=l348 lab=VDDA}
 T {matches MLD} 3790 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4100 1540 0 0 {name=MPU_R2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 1540 0 0 {name=MPU_R2 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4080 1540 0 0 {name=l349 lab=G_R2}
 N 4120 1510 4120 1490 {lab=VDDA}
 C {lab_pin.sym} 4120 1490 0 1 {name=l350 lab=VDDA}
@@ -916,8 +919,9 @@ C {lab_pin.sym} 4120 1610 0 1 {name=l351 lab=VR2}
 N 4120 1540 4126 1540 {lab=VDDA}
 N 4126 1540 4126 1580 {lab=VDDA}
 C {lab_pin.sym} 4126 1580 0 1 {name=l352 lab=VDDA}
-T {pull-up, L 0.5 for low leakage at
-ff} 4210 1520 0 0 0.2 0.2 {}
+T {pull-up, W/L 8 keeps the clamp
+ratio, half the old gate area moves
+the G pole clear of unity gain} 4210 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4520 1540 0 0 {name=MCL_R2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4500 1540 0 0 {name=l353 lab=G_R2}
 N 4540 1510 4540 1490 {lab=VDDA}
@@ -988,3 +992,31 @@ N 3680 1930 3680 1960 {lab=VSS}
 C {lab_pin.sym} 3680 1960 0 1 {name=l378 lab=VSS}
 T {21.6 pF, 0.1 pC moves it under 5
 mV} 3790 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2680 1360 0 0 {name=RFB_S1 w=0.5e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+N 2680 1330 2680 1310 {lab=VS1}
+C {lab_pin.sym} 2680 1310 0 1 {name=l900 lab=VS1}
+N 2680 1390 2680 1420 {lab=FB_S1}
+C {lab_pin.sym} 2680 1420 0 1 {name=l901 lab=FB_S1}
+T {sense link, about 25 Ohm; the stability
+bench opens the loop across it} 2790 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2680 2430 0 0 {name=RFB_S2 w=0.5e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+N 2680 2400 2680 2380 {lab=VS2}
+C {lab_pin.sym} 2680 2380 0 1 {name=l902 lab=VS2}
+N 2680 2460 2680 2490 {lab=FB_S2}
+C {lab_pin.sym} 2680 2490 0 1 {name=l903 lab=FB_S2}
+T {sense link, about 25 Ohm; the stability
+bench opens the loop across it} 2790 2410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 4520 830 0 0 {name=RFB_R1 w=0.5e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+N 4520 800 4520 780 {lab=VR1}
+C {lab_pin.sym} 4520 780 0 1 {name=l904 lab=VR1}
+N 4520 860 4520 890 {lab=FB_R1}
+C {lab_pin.sym} 4520 890 0 1 {name=l905 lab=FB_R1}
+T {sense link, about 25 Ohm; the stability
+bench opens the loop across it} 4630 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 4520 1900 0 0 {name=RFB_R2 w=0.5e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+N 4520 1870 4520 1850 {lab=VR2}
+C {lab_pin.sym} 4520 1850 0 1 {name=l906 lab=VR2}
+N 4520 1930 4520 1960 {lab=FB_R2}
+C {lab_pin.sym} 4520 1960 0 1 {name=l907 lab=FB_R2}
+T {sense link, about 25 Ohm; the stability
+bench opens the loop across it} 4630 1880 0 0 0.2 0.2 {}
