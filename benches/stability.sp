@@ -76,6 +76,11 @@ foreach case loaded unloaded
     let loop = -v(v{$b})/v(xbias.fb_{$b})
     let loop_db = db(loop)
     let loop_deg = 180/pi*cph(loop)
+
+    * A failed measure keeps the value of the buffer before, so a loop that
+    * never reaches unity gain would inherit its margin. Start from no margin.
+    let ugf = 0
+    let phase_ugf = -180
     meas ac ugf when loop_db=0 fall=1
     meas ac phase_ugf find loop_deg when loop_db=0 fall=1
     meas ac dc_db find loop_db at=10
