@@ -395,8 +395,8 @@ N 2280 1000 2286 1000 {lab=VDDA}
 N 2286 1000 2286 1040 {lab=VDDA}
 C {lab_pin.sym} 2286 1040 0 1 {name=l154 lab=VDDA}
 T {pull-up, W/L 8 keeps the clamp
-ratio, half the old gate area moves
-the G pole clear of unity gain} 2370 980 0 0 0.2 0.2 {}
+ratio, small gate moves the G pole
+clear of unity gain} 2370 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2680 1000 0 0 {name=MCL_S1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2660 1000 0 0 {name=l155 lab=G_S1}
 N 2700 970 2700 950 {lab=VDDA}
@@ -570,8 +570,8 @@ N 2280 2070 2286 2070 {lab=VDDA}
 N 2286 2070 2286 2110 {lab=VDDA}
 C {lab_pin.sym} 2286 2110 0 1 {name=l220 lab=VDDA}
 T {pull-up, W/L 8 keeps the clamp
-ratio, half the old gate area moves
-the G pole clear of unity gain} 2370 2050 0 0 0.2 0.2 {}
+ratio, small gate moves the G pole
+clear of unity gain} 2370 2050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2680 2070 0 0 {name=MCL_S2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2660 2070 0 0 {name=l221 lab=G_S2}
 N 2700 2040 2700 2020 {lab=VDDA}
@@ -745,8 +745,8 @@ N 4120 470 4126 470 {lab=VDDA}
 N 4126 470 4126 510 {lab=VDDA}
 C {lab_pin.sym} 4126 510 0 1 {name=l286 lab=VDDA}
 T {pull-up, W/L 8 keeps the clamp
-ratio, half the old gate area moves
-the G pole clear of unity gain} 4210 450 0 0 0.2 0.2 {}
+ratio, small gate moves the G pole
+clear of unity gain} 4210 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4520 470 0 0 {name=MCL_R1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4500 470 0 0 {name=l287 lab=G_R1}
 N 4540 440 4540 420 {lab=VDDA}
@@ -920,8 +920,8 @@ N 4120 1540 4126 1540 {lab=VDDA}
 N 4126 1540 4126 1580 {lab=VDDA}
 C {lab_pin.sym} 4126 1580 0 1 {name=l352 lab=VDDA}
 T {pull-up, W/L 8 keeps the clamp
-ratio, half the old gate area moves
-the G pole clear of unity gain} 4210 1520 0 0 0.2 0.2 {}
+ratio, small gate moves the G pole
+clear of unity gain} 4210 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4520 1540 0 0 {name=MCL_R2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4500 1540 0 0 {name=l353 lab=G_R2}
 N 4540 1510 4540 1490 {lab=VDDA}
