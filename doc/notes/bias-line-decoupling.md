@@ -12,9 +12,10 @@ The level at the start of the fine phase is what the sinks see:
 |---|---|---|---|
 | none | +26.6 mV | -2.66 mV | -2.38 mV |
 | 3 pF | +2.9 mV | -0.62 mV | -0.90 mV |
+| 5 pF | +1.8 mV | -0.37 mV | -0.53 mV |
 | 10 pF | +0.94 mV | -0.18 mV | -0.24 mV |
 
-The part that depends on the coarse time (and so on the signal) stays at 0.28 mV with 3 pF, because the line then recovers over about the length of a coarse phase. Only about 10 pF brings it down to 0.06 mV.
+The part that depends on the coarse time (and so on the signal) stays at 0.28 mV with 3 pF and is 0.16 mV with 5 pF, because the line then recovers over about the length of a coarse phase. Only about 10 pF brings it down to 0.06 mV.
 
 At the fine sink of int1 (tt, Vo at 0.55 V) the current moves by 1.5% per mV on NB but only by 0.033% per mV on NCAS, so the 11 to 13 mV on NCAS is worth about 0.4% of the fine current, and NB is the line that matters.
 
@@ -37,6 +38,8 @@ The bias_start deck was run by hand with capacitors added to the netlist:
 - With a capacitor on NB, VS1 and VS2 settle last. They overshoot (0.378 V against a final 0.349 V with 3 pF at tt), and the class-A sink of each buffer empties 21.6 pF slowly. With 10 pF the core itself is slow as well, and NB needs 1.45 us at tt and 2.78 us at ss. The settling time does not fall steadily with the size (2 pF is worse than 3 pF at tt), so even a small capacitor leaves no dependable margin.
 - A capacitor on PB delays the start-up or stops it. M_START lets go once NB is up but before PB has moved far enough, and the core falls back towards zero current (0.1 to 0.35 uA at the end of the window against 2.7 to 4.9 uA). No capacitor may go on PB with this start-up circuit.
 - NCAS comes from a 442 kOhm branch, so even 0.3 pF takes it past 2 us at ss.
+
+With 5 pF on NB at ss, PB dips deep while M_START charges NB, and the target nodes TS and TR spike to about 0.97 V before the buffers settle. Two quick tries with 5 pF on NB did not help. M_START at L = 4 um and 6 um gave 2.82 us and 3.34 us at ss, and CTS and CTR at 0.6 pF gave 2.33 us at ss and 1.87 us at ff. In each of them the VS and VR outputs settled last.
 
 ## Proposal
 
