@@ -1,8 +1,4 @@
 buffer stability bench: loop gain of the VS and VR buffers with their switched-capacitor loads
-.include ../build/cells/bias.spice
-.include ../build/cells/int1.spice
-.include ../build/cells/int2.spice
-.include ../build/cells/cmp.spice
 .include sg13g2_stdcell.spice
 .param vdd = 1.2
 
