@@ -28,12 +28,27 @@ module radzic_ctrl (
     WAKE,
     P0,       // start phase, modulator held in reset
     CONVERT,
-    DIVIDE
+    DIVIDE,
+    HOLD      // DONE high until START falls
   } state_t;
 
   state_t state;
   logic [1:0] cycles;        // CYCLES captured at START
   logic [4:0] phase_count;
+
+  // RESET SYNCHRONISER
+  // RST_N comes from the power-down island and falls asynchronously. Its release is taken
+  // through two CLK edges, because the island releases it from the rail sense, at any time.
+  logic [1:0] reset_sync;
+  logic reset_n;
+
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N)
+      reset_sync <= '0;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
 
   // CLOCK GATE
   logic clock_enable;
@@ -41,7 +56,13 @@ module radzic_ctrl (
   logic gated_clock;
 
   // START enters the gate directly, because in sleep no clock edge would reach a register.
-  assign clock_enable = START || state != SLEEP;
+  // With the result held, only a falling START opens it.
+  always_comb
+    case (state)
+      SLEEP: clock_enable = START;
+      HOLD: clock_enable = !START;
+      default: clock_enable = 1'b1;
+    endcase
 
   always_latch
     if (!CLK)
@@ -92,8 +113,8 @@ module radzic_ctrl (
   logic [2:0] toggle_sync;
   logic cycle_seen;
 
-  always_ff @(posedge gated_clock or negedge RST_N)
-    if (!RST_N) begin
+  always_ff @(posedge gated_clock or negedge reset_n)
+    if (!reset_n) begin
       finished_sync <= '0;
       toggle_sync <= '0;
     end else begin
@@ -145,8 +166,8 @@ module radzic_ctrl (
   assign code = $signed({1'b0, quotient}) - QUOTIENT_OFFSET;
 
   // CONTROL
-  always_ff @(posedge gated_clock or negedge RST_N)
-    if (!RST_N) begin
+  always_ff @(posedge gated_clock or negedge reset_n)
+    if (!reset_n) begin
       state <= SLEEP;
       cycles <= 2'd0;
       phase_count <= '0;
@@ -199,7 +220,7 @@ module radzic_ctrl (
           end else if (cycle_seen)
             phase_count <= '0;
           else if (phase_count == 5'(WATCHDOG_CLOCKS - 1)) begin
-            state <= SLEEP;
+            state <= HOLD;
             RUN <= 1'b0;
             RST_INT <= 1'b1;
             PD <= 1'b1;
@@ -213,7 +234,7 @@ module radzic_ctrl (
         // PD stays low while dividing, so the sequencer can finish the cycle in which RUN fell
         DIVIDE:
           if (phase_count == 5'(QUOTIENT_BITS)) begin
-            state <= SLEEP;
+            state <= HOLD;
             RST_INT <= 1'b1;
             PD <= 1'b1;
             BUSY <= 1'b0;
@@ -230,6 +251,15 @@ module radzic_ctrl (
             phase_count <= phase_count + 5'd1;
             remainder <= subtract ? difference : partial[21:0];
             quotient <= {quotient[15:0], subtract};
+          end
+
+        // The gated clock reaches this state only once START has fallen
+        HOLD:
+          if (!START) begin
+            state <= SLEEP;
+            DONE <= 1'b0;
+            OVR <= 1'b0;
+            DOUT <= '0;
           end
 
         default:

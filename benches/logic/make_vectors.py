@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from model.decimator import CYCLE_COUNTS, code_from_bits, ideal_bits, watchdog_code  # noqa: E402
 
-BUSY_START = {"none": 0, "wake": 1, "convert": 2, "divide": 3}
+CYCLES_CHANGE = {"none": 0, "wake": 1, "convert": 2, "divide": 3}
 
 
 def case_lines(row):
@@ -26,7 +26,7 @@ def case_lines(row):
             raise ValueError(f"cyc_edges {edges} is not below the cycle count {n}")
         code, overflow = watchdog_code(bits[:edges + 1])
 
-    header = [CYCLE_COUNTS.index(n), period_ps, edges, BUSY_START[row["busy_start"].strip()], code, int(overflow), n]
+    header = [CYCLE_COUNTS.index(n), period_ps, edges, CYCLES_CHANGE[row["cycles_change"].strip()], code, int(overflow), n]
     return [" ".join(map(str, header)), " ".join("1" if bit > 0 else "0" for bit in bits)]
 
 

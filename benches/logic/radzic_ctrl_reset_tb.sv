@@ -45,12 +45,15 @@ module radzic_ctrl_reset_tb;
       sample();
     end
 
-    // A conversion with no CYC, ended by the watchdog
+    // A conversion with no CYC, ended by the watchdog, then START lowered
     @(posedge CLK);
     #10.0 START = 1'b1;
-    @(posedge CLK);
-    #10.0 START = 1'b0;
     repeat (48) begin
+      @(negedge CLK);
+      sample();
+    end
+    #10.0 START = 1'b0;
+    repeat (4) begin
       @(negedge CLK);
       sample();
     end

@@ -41,12 +41,12 @@ module radzic_ctrl_tb;
   endfunction
 
   // VECTORS
-  int cycles_code, period_ps, cyc_edges, busy_start, expected_code, expected_overflow, bit_count;
+  int cycles_code, period_ps, cyc_edges, cycles_change, expected_code, expected_overflow, bit_count;
   logic bits [MAX_BITS];
 
   task automatic read_case(input int file);
     int value;
-    if ($fscanf(file, "%d %d %d %d %d %d %d", cycles_code, period_ps, cyc_edges, busy_start,
+    if ($fscanf(file, "%d %d %d %d %d %d %d", cycles_code, period_ps, cyc_edges, cycles_change,
                 expected_code, expected_overflow, bit_count) != 7)
       $fatal(1, "vector file ends early");
     if (bit_count > MAX_BITS || bit_count != (128 << cycles_code))
@@ -110,14 +110,15 @@ module radzic_ctrl_tb;
     end
   endtask
 
-  task automatic pulse_start(input logic [1:0] cycles);
+  // START is a level: it stays high until the host has read the result
+  task automatic raise_start(input logic [1:0] cycles);
     @(posedge CLK);
     #10.0;
     CYCLES = cycles;
     START = 1'b1;
-    @(posedge CLK);
-    #10.0;
-    START = 1'b0;
+    for (int i = 0; i < 4 && !BUSY; i++)
+      @(posedge CLK);
+    #1.0;
   endtask
 
   // Waits at most the given number of clocks for RUN to reach a level
@@ -127,7 +128,8 @@ module radzic_ctrl_tb;
     #1.0;
   endtask
 
-  task automatic start_while_busy(input int phase);
+  // CYCLES moves while busy and must not change the captured count
+  task automatic cycles_while_busy(input int phase);
     if (phase >= 1 && phase <= 3) begin
       case (phase)
         1: repeat (5) @(posedge CLK);
@@ -142,8 +144,8 @@ module radzic_ctrl_tb;
         end
       endcase
       if (!BUSY)
-        fail("the conversion ended before the extra START");
-      pulse_start(~CYCLES);
+        fail("the conversion ended before CYCLES moved");
+      #10.0 CYCLES = ~CYCLES;
     end
   endtask
 
@@ -158,13 +160,13 @@ module radzic_ctrl_tb;
     wake_clocks = 0;
     p0_clocks = 0;
     rule_breaks = 0;
-    pulse_start(cycles_code[1:0]);
+    raise_start(cycles_code[1:0]);
     if (!flags_are(5'b01010) || OVR !== 1'b0 || DOUT !== '0)
       fail($sformatf("outputs after START: BUSY %b PD %b DONE %b OVR %b DOUT %0d RST_INT %b RUN %b",
                      BUSY, PD, DONE, OVR, DOUT, RST_INT, RUN));
 
     fork
-      start_while_busy(busy_start);
+      cycles_while_busy(cycles_change);
       begin
         wait_run(1'b1, 40);
         if (!RUN)
@@ -226,21 +228,39 @@ module radzic_ctrl_tb;
     if (rule_breaks != 0)
       fail($sformatf("output rules broken on %0d clocks", rule_breaks));
 
-    // Hold with the clock gated
+    // Result held with the clock gated while START stays high
     held_code = DOUT;
     repeat (2) @(posedge CLK);
     gated_edges = 0;
     repeat (16) @(posedge CLK);
+
+    // A START that falls and rises again while CLK is high is never seen
+    #10.0 START = 1'b0;
+    #30.0 START = 1'b1;
+    repeat (2) @(posedge CLK);
+    #1.0;
     if (gated_edges != 0)
-      fail($sformatf("%0d gated clock edges in sleep", gated_edges));
+      fail($sformatf("%0d gated clock edges with the result held", gated_edges));
     if (DOUT !== held_code || !flags_are(5'b11001) || OVR !== expected_overflow[0])
-      fail("result not held in sleep");
+      fail("result not held while START stays high");
+
+    // Handshake: DONE falls on the first CLK edge after START falls
+    #9.0 START = 1'b0;
+    @(posedge CLK);
+    #1.0;
+    if (!flags_are(5'b11000) || OVR !== 1'b0 || DOUT !== '0)
+      fail($sformatf("outputs after START fell: DONE %b BUSY %b PD %b OVR %b DOUT %0d", DONE, BUSY, PD, OVR, DOUT));
+    gated_edges = 0;
+    @(posedge CLK);
+    #1.0;
+    if (gated_edges != 0)
+      fail("gated clock running in sleep");
   endtask
 
   // RESET DURING A CONVERSION
   task automatic reset_while_running();
     int n = bit_count;
-    pulse_start(cycles_code[1:0]);
+    raise_start(cycles_code[1:0]);
     fork
       begin
         wait_run(1'b1, 40);
@@ -250,6 +270,7 @@ module radzic_ctrl_tb;
         wait_run(1'b1, 40);
         repeat (40) @(posedge CLK);
         #37.0 RST_N = 1'b0;
+        START = 1'b0;
         #1.0;
         if (!flags_are(5'b11000) || OVR !== 1'b0 || DOUT !== '0)
           fail("outputs not at their reset values with RST_N low");
