@@ -22,7 +22,7 @@ cref vref 0 100n ic={vrefv}
 * BUS: 8 MHZ CLOCK, RESET, ONE START, CYCLES = 128
 vclk clk 0 pulse(0 {vddd} 0 1n 1n 61.5n 125n)
 vrst rst_n 0 pwl(0 0 200n 0 201n {vddd})
-vstart start 0 pwl(0 0 510n 0 511n {vddd} 760n {vddd} 761n 0)
+vstart start 0 pwl(0 0 510n 0 511n {vddd})
 vcyc0 cyc0 0 0
 vcyc1 cyc1 0 0
 

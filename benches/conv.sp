@@ -9,8 +9,8 @@ vxin xinv 0 {xin}
 rin vinx vin 1k
 cinpad vin 0 2p ic={vrefv*11/6 + xin*vrefv}
 
-* ONE START PULSE
-vstart start 0 pwl(0 0 510n 0 511n {vddd} 760n {vddd} 761n 0)
+* START RAISED FOR ONE CONVERSION, HELD UNTIL DONE
+vstart start 0 pwl(0 0 510n 0 511n {vddd})
 
 .control
 set num_threads=1

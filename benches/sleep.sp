@@ -39,7 +39,7 @@ covr ovr 0 50f
 
 .control
 set num_threads=1
-save i(vdda) i(vddd)
+save i(vdda) i(vddd) v(xdut.vddv) v(xdut.hold) v(xdut.pd) v(xdut.rst_int) v(xdut.run) v(done)
 tran 10n 3u uic
 
 * MEAN OVER EIGHT CLK PERIODS

@@ -27,7 +27,7 @@ cref vref 0 100n ic={vrefv}
 vclk clk 0 pulse(0 {vddd} 0 1n 1n 61.5n 125n)
 vrst rst_n 0 pwl(0 0 200n 0 201n {vddd})
 * START comes late, so that the bias has long been off
-vstart start 0 pwl(0 0 2010n 0 2011n {vddd} 2260n {vddd} 2261n 0)
+vstart start 0 pwl(0 0 2010n 0 2011n {vddd})
 vcyc0 cyc0 0 0
 vcyc1 cyc1 0 0
 
@@ -41,7 +41,7 @@ cdone done 0 50f
 
 .control
 set num_threads=1
-save v(xdut.pd) v(xdut.cyc) v(xdut.run) v(xdut.xmod.nb) v(xdut.xmod.vs1)
+save v(start) v(xdut.pd) v(xdut.cyc) v(xdut.run) v(xdut.xmod.nb) v(xdut.xmod.vs1)
 * XSPICE would set the truncation tolerance of the whole circuit to 1
 set xtrtol=7
 * A 0.5 ns step limit: with 2 ns the solver stepped into the detectors'
@@ -54,5 +54,10 @@ meas tran t_release when v(xdut.pd)=0.5 fall=1
 meas tran t_first when v(xdut.cyc)=0.5 rise=1
 let wake_us = (t_first - t_release)*1e6
 echo "wake_us = $&wake_us"
+
+* the island's share: header, rail sense and the core's reset synchroniser
+meas tran t_start when v(start)=0.5 rise=1
+let start_to_release_us = (t_release - t_start)*1e6
+echo "start_to_release_us = $&start_to_release_us"
 .endc
 .end

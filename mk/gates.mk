@@ -16,9 +16,7 @@ $(GATES_BUILD)/radzic_ctrl.v: rtl/radzic_ctrl.sv tools/synth_ctrl.tcl mk/gates.m
 $(GATES_BUILD)/ctrl_gates.sp: $(GATES_BUILD)/radzic_ctrl.v tools/verilog_to_spice.py mk/gates.mk
 	python3 tools/verilog_to_spice.py $< -o $@ --spice-library $(STDCELL_SPICE) \
 		--liberty $(STDCELL_LIBERTY) --subckt ctrl_gates --ports "$(CTRL_GATES_PORTS)" \
-		--power VDDD --ground VSS --bus CYCLES=CYC --bus DOUT=D \
-		--driver PD=sg13g2_buf_2 --driver RST_INT=sg13g2_buf_2 --driver RUN=sg13g2_buf_2 \
-		--driver-note "same 2x driver as spice/ctrl.sp, for the modulator's gate loads"
+		--power VDDD --ground VSS --bus CYCLES=CYC --bus DOUT=D
 
 # The logic bench run on the gate netlist. Icarus prints a 'sorry' for every ifnone path of the
 # cell models and ignores those timing paths, which the bench does not need.

@@ -10,7 +10,9 @@ vddd vddd 0 {vdd}
 * BUS
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
 vrst rst_n 0 pwl(0 0 300n 0 301n {vdd})
-vstart start 0 pwl(0 0 385n 0 386n {vdd} 510n {vdd} 511n 0)
+* START stays high until the result has been read. It falls at 78 us, after the first DONE,
+* and rises again one CLK period later, for a second conversion.
+vstart start 0 pwl(0 0 385n 0 386n {vdd} 78.01u {vdd} 78.011u 0 78.135u 0 78.136u {vdd})
 
 * MODULATOR
 * RUN rises at 2.375 us. CYC follows 1 us later every 560 ns, and Y is low at odd edges, so
@@ -28,13 +30,30 @@ crun run 0 10f
 
 .control
 set num_threads=1
-tran 10n 80u
+tran 10n 160u
 
 let last = length(time) - 1
 let half = v(vddd)[last] / 2
 meas tran start_time when v(start)=$&half rise=1
 meas tran done_time when v(done)=$&half rise=1
+meas tran done_fall when v(done)=$&half fall=1
+meas tran start_fall when v(start)=$&half fall=1
+meas tran second_done when v(done)=$&half rise=2
 let conversion_us = (done_time - start_time) * 1e6
+let done_fall_ns = (done_fall - start_fall) * 1e9
+
+* First code, read before START falls
+let first = 0
+let weight = 1
+let k = 0
+repeat 16
+  meas tran bit_level find v(d$&k) at=77.9u
+  let first = first + weight * (bit_level gt half)
+  let weight = weight * 2
+  let k = k + 1
+end
+meas tran bit_level find v(d16) at=77.9u
+let first = first - 65536 * (bit_level gt half)
 
 * Bits 0 to 15 weigh 2^k, and D16 is the sign
 let code = 0
@@ -49,6 +68,8 @@ let code = code - 65536 * (v(d16)[last] gt half)
 let done = v(done)[last] gt half
 let overflow = v(ovr)[last] gt half
 
+echo "first_code = $&first"
+echo "done_fall_ns = $&done_fall_ns"
 echo "code = $&code"
 echo "overflow = $&overflow"
 echo "done = $&done"

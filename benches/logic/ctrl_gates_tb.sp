@@ -11,7 +11,7 @@ vddd vddd 0 {vdd}
 * BUS
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
 vrst rst_n 0 pwl(0 0 300n 0 301n {vdd})
-vstart start 0 pwl(0 0 385n 0 386n {vdd} 510n {vdd} 511n 0)
+vstart start 0 pwl(0 0 385n 0 386n {vdd})
 
 * MODULATOR
 * The bits are those of the cosimulation bench (code 308), but CYC comes every CLK period

@@ -28,4 +28,4 @@ if grep -qE '^(Error|ERROR)|Message: .*(failed to|cannot open)' run.log; then
   echo "ngspice reported an error, see $run/run.log" >&2
   exit 1
 fi
-grep -E '^(code|overflow|done|conversion_us) = ' run.log
+grep -E '^(first_code|done_fall_ns|code|overflow|done|conversion_us) = ' run.log
