@@ -4,10 +4,11 @@ conv_back2back bench: two 128-cycle conversions back to back with different inpu
 .param x_second=-0.8
 
 * HOST
-* The host lowers START as soon as DONE rises, switches VIN to the second input
-* and raises START again 2 us later. The run ends 50 ns after the second DONE,
-* so that its code can still be read. The host is bench logic with ideal
-* delays, and its outputs reach the pins through real edges and resistances.
+* The host switches VIN to the second input as soon as DONE rises, lowers START
+* 100 ns later, once it has read the code, and raises START again 2 us after
+* DONE rose. The run ends 50 ns after the second DONE, so that its code can
+* still be read. The host is bench logic with ideal delays, and its outputs
+* reach the pins through real edges and resistances.
 vrequest request 0 pwl(0 0 510n 0 511n {vddd})
 ahost_in [request done] [request_d done_d] host_input
 .model host_input adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=50p fall_delay=50p
@@ -18,7 +19,9 @@ asecond second_armed done_d NULL NULL second_done NULL host_flop
 .model host_flop d_dff clk_delay=100p set_delay=100p reset_delay=100p ic=0 rise_delay=100p fall_delay=100p
 adelay first_done second_armed host_wait
 .model host_wait d_buffer rise_delay=2u fall_delay=100p
-ablock first_done first_n host_inverter
+aread first_done first_read host_read
+.model host_read d_buffer rise_delay=100n fall_delay=100p
+ablock first_read first_n host_inverter
 .model host_inverter d_inverter rise_delay=100p fall_delay=100p
 aask [request_d first_n] ask_first host_and
 .model host_and d_and rise_delay=100p fall_delay=100p

@@ -7,7 +7,9 @@ yosys read_slang --top radzic_ctrl rtl/radzic_ctrl.sv
 yosys hierarchy -check -top radzic_ctrl
 
 # GENERIC SYNTHESIS
-yosys synth -top radzic_ctrl -flatten
+# The state register keeps its RTL encoding, because the logic bench watches it on the gate
+# netlist too. With the hold state added, the FSM pass recoded it to one-hot.
+yosys synth -top radzic_ctrl -flatten -nofsm
 
 # TECHNOLOGY MAPPING
 # The clock-gate latch goes to the GATE_N latch so that CLK itself closes it, with no inverter
