@@ -10,7 +10,12 @@ xheader VDDV header_gate VDDD VDDD sg13_lv_pmos w=10u l=0.5u ng=1 m=4
 * ALWAYS-ON CELLS
 * RST_N low powers the core down as START low does
 xrequest header_gate START RST_N VDDD VSS sg13g2_nand2_1
-xenable enable header_gate VDDD VSS sg13g2_inv_1
+
+* The enable is the island's only node held low in sleep, so its PMOS is long and narrow: about
+* 0.1 nA off at ff against 4.7 nA for sg13g2_inv_1. Its slower edge is hidden behind the rail
+* sense delay.
+xenable_p enable header_gate VDDD VDDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+xenable_n enable header_gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * RAIL SENSE
 * A delayed copy of VDDV, so that the core's flip-flops see their reset with the rail fully up

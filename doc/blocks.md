@@ -80,17 +80,19 @@ START and DONE form a four-phase handshake. The controller leaves sleep when STA
 
 ### Power-down island
 
-The controller's core and its pin drivers run from a switched rail (VDDV) behind a PMOS header on VDDD (spice/island.sp). A few sg13g2 cells on VDDD stay powered and make the signals below. Both tops use the same island: radzic_gates around the gate netlist and ctrl around the cosimulated controller, where a 9.3 pF capacitor stands in for the gate netlist's load on VDDV.
+The controller's core and its pin drivers run from a switched rail (VDDV) behind a PMOS header on VDDD (spice/island.sp). A few sg13g2 cells and kit devices on VDDD stay powered and make the signals below. Both tops use the same island: radzic_gates around the gate netlist and ctrl around the cosimulated controller, where a 9.3 pF capacitor stands in for the gate netlist's load on VDDV.
 
 | Signal | Made from | In power-down | Purpose |
 |---|---|---|---|
 | header gate | NAND of START and RST_N | high | header off whenever START or RST_N is low |
-| HOLD | NAND of the enable and VDDV | high | core reset, pin clamps; falls only once VDDV has risen |
+| enable | header gate inverted, long-channel PMOS | low | the only island node held low in sleep |
+| sense | VDDV through a weak PMOS into about 130 fF, cleared while the header is off | low | rises some 60 ns after VDDV |
+| HOLD | NAND of the enable and the sense | high | core reset, pin clamps; falls only once VDDV has been up for the sense delay |
 | core RST_N | HOLD inverted on VDDV | low | released through two CLK edges inside the core |
-| PD, RST_INT | NAND3 of the enable, VDDV and the core's level inverted | high | a dead core never releases the bias |
-| RUN | two inverters on VDDV, NMOS clamp | low | matches the delay of RST_INT |
-| DONE, BUSY, OVR, DOUT | core flip-flops on VDDV, NMOS clamp each | low | no PMOS on VDDD in a pin's leakage path |
+| PD, RST_INT | NAND3 of the enable, the sense and the core's level inverted | high | a dead core never releases the bias |
+| RUN | two inverters on VDDV, NMOS clamp | low | a delay close to that of RST_INT |
+| DONE, BUSY, OVR, DOUT | core cells on VDDV, NMOS clamp each | low | no PMOS on VDDD in a pin's leakage path |
 
-START low resets the core at once, because HOLD follows the enable. A power-down of a single CLK period, which leaves VDDV nearly at VDDD, therefore still ends in a clean reset. The core's two-flop synchroniser then releases its reset on CLK, so the release never races a clock edge.
+START low resets the core at once, because HOLD follows the enable, and clears the sense. A power-down of a single CLK period, which leaves VDDV nearly at VDDD, therefore still ends in a reset held for the whole sense delay. The core's two-flop synchroniser then releases its reset on CLK, so the release never races a clock edge. From START to the falling PD the island and the synchroniser take 366 ns (three CLK edges), which the wake budget absorbs.
 
 The header is 40 um wide at L = 0.5 um. Its gate is driven to VDDD in power-down, and the rail then settles where the header's leakage equals the core's, so the VDDD current in sleep is bounded by the header's leakage at the full supply. The cosimulated top has no clamps on its pins, because its core's reset already holds every output at zero while the rail is down.
