@@ -13,6 +13,16 @@ The synthesised controller has 996 cells, 123 of them flip-flops. Its sleep curr
 | sleep bench, VDDA | ff | 624 nA | |
 | sleep bench, VDDA | ss | 1.7 nA | |
 
-The sleep row (100 nA at ff) is missed by a factor of 77, and the controller's leakage alone is 69 times the whole budget. That is about 7 nA per cell at ff, so an always-on island of 25 ordinary cells would already draw about 175 nA there. VDDA, which carries the modulator, is also above its 40 nA share at ff. No fix is in place. Meeting the row needs most of the controller behind a low-leakage header in sleep, a much smaller always-on part than planned (or one built from stacked or long-channel devices), and CLK stopped by a single gate ahead of the clock-gate latch while the controller sleeps.
+The sleep row (100 nA at ff) is missed by a factor of 77, and the controller's leakage alone is 69 times the whole budget. That is about 7 nA per cell at ff, so an always-on island of 25 ordinary cells would already draw about 175 nA there. VDDA, which carries the modulator, is also above its 40 nA share at ff. Meeting the row needs most of the controller behind a low-leakage header in sleep, a much smaller always-on part than planned (or one built from stacked or long-channel devices), and CLK stopped by a single gate ahead of the clock-gate latch while the controller sleeps.
 
 The controller-only runs are build/work/gates/sleep_ctrl/{tt,ff}.sp, and the bench runs were made with `signoff sim signoff/radzic.toml sleep --corner CORNER`.
+
+The whole controller now sits behind a PMOS header on a switched rail, with an island of four cells and a few devices left on VDDD (spice/island.sp, doc/blocks.md). With the header off, CLK no longer reaches a powered cell. The sleep bench then gave the figures below, with the same command. VDDA stays near its last figure (367 nA at ff), because its own header is not built yet.
+
+| Run | Corner | VDDD | VDDA |
+|---|---|---|---|
+| sleep bench, island | ff | 21.6 nA | 368.5 nA |
+| sleep bench, island | tt | 1.38 nA | 9.65 nA |
+| sleep bench, island | ss | 0.12 nA | 1.30 nA |
+
+The bench starts the switched rail at 0 V, so the header sees the whole supply, and its leakage (about 9 nA at ff) is at its largest. After a conversion the rail would settle higher and the header would leak less.
