@@ -20,4 +20,22 @@ Attempts to bring the cost down, each measured on the conv deck at tt, xin = 0.8
 | 3. T3 probe eps 100 mV in place of 50 mV | 1723 | within 3% |
 | 3. no delay-cell probes | 1560 | 12% fewer points; kept the probes, because the preset delay's output enables the released latch |
 
-The sequencer's rework of the session before (460 to 193 transistors, 3.7 times faster in its block bench) is the first attempt on the design side. Loosening the solver trades robustness for time, and the probes' shape moves the cost by a few percent only, so the remaining factor of three to four has to come from the design: fewer devices evaluated at every iteration (the bias cell's 87 devices are static during a conversion; the sequencer and its delay cells hold 226) and fewer switching events per cycle (every standard-cell edge costs a cluster of 5 to 20 short steps). Not fixed.
+Profile of the whole macro at tt (the conv deck to 4.3 us with every node saved, and to 6 us with ngspice's accounting on):
+
+- Matrix load takes 92% of the CPU time, about 8.2 us per device evaluation over 498 devices, so the cost follows Newton iterations times devices.
+- Per cycle the solver accepts about 1800 points and rejects another 45% of that, at 3.5 Newton iterations per attempt.
+- 78% of the accepted points lie in clusters of steps shorter than 100 ps. The largest are the two handovers of each cycle (the fine trip of one integrator to the preset of the other), 290 to 340 points each: a serial chain of about 30 gate transitions over 2.5 to 3.5 ns through the shared engine, the request latches, T, S and B of both integrators, their local inverters and the preset delay. A coarse trip costs 80 to 120 points, a detector release about 60, the end of a preset 60 to 100.
+- A cycle has 469 full-swing node transitions, 400 of them in the sequencer (its cells' internal nodes included).
+
+Attempts on the 6 us deck (tt, xin = 0.8, nine cycles, five runs sharing the machine):
+
+| Attempt | Accepted / rejected points | Newton iterations | CPU | Result |
+|---|---|---|---|---|
+| reference | 16114 / 7290 | 82833 | 368 s | |
+| 4. xtrtol 15 with the probes' k doubled, so the probes act as before | 12992 / 5736 | 71291 | 327 s | 11% less; not run over a whole conversion |
+| 4. xtrtol 30, k four times | | | | stopped at 4.31 us |
+| 4. method trap | | | | stopped at 5.30 us |
+| 4. itl4 6 or 20 | 16114 / 7290 | 82833 | 364 to 369 s | no effect |
+| 5. bias cell's series stacks as single long devices (87 to 63 devices) | 16150 / 7353 | 83127 | 354 s | 3.8% less, in proportion to the devices |
+
+The sequencer's rework of the session before (460 to 193 transistors, 3.7 times faster in its block bench) is the first attempt on the design side. Loosening the solver trades robustness for time, and the probes' shape moves the cost by a few percent only, so the remaining factor of three to four has to come from the design: fewer devices evaluated at every iteration (the bias cell's 87 devices are static during a conversion; the sequencer and its delay cells hold 226) and fewer switching events per cycle (every standard-cell edge costs a cluster of 5 to 20 short steps). Not fixed. Every attempt moves the cost by a few percent, in proportion to what it removes. A cut of 3.5 times needs the handover chain and the transitions per cycle halved or better, which is a different partition of the sequencer (for example a handover that does not pass T1's fall and T2's rise through the shared engine in series), not a resizing.
