@@ -1,7 +1,7 @@
 Design review of the RADZIC plan
 ================================
 
-Two review rounds of the plan, held before the circuits were drawn and done by reading and hand calculation, found DR-1 to DR-12 and R2-1 to R2-3. A third round read the first build's netlists and measured its whole-macro transient, and found DR-13, DR-14, DR-18, DR-19 and DR-26 among others that later work takes up. Each case is kept here with its fix as built and the run that covers it. A run named as pending is not built yet and stands in ``signoff/pending``.
+Two review rounds of the plan, held before the circuits were drawn and done by reading and hand calculation, found DR-1 to DR-12 and R2-1 to R2-3. A third round read the first build's netlists and measured its whole-macro transient, and found DR-13 to DR-26. A case whose fix is not built yet says so. Each case is kept here with its fix as built and the run that covers it. A run named as pending is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
      - The whole-macro transient stopped 2.68 us in at tt. Newton diverged to NaN at the onset of the detector's Schmitt-trigger regeneration, and every retry started from the NaN. A conversion would also have cost about 60 CPU minutes.
      - serious
      - The Schmitt trigger is gone. The detector ends in a slew-limited third stage (T3) and a NAND with the auto-zero signal, so ZC rises in 0.15 to 0.40 ns with no positive feedback (doc/notes/int1-zc-chain-solver.md). The sequencer is one shared transfer engine of 193 transistors and three delay cells (doc/blocks.md). The conv decks have no step limit. That alone still stopped with a NaN after a few cycles, wherever a long step on a ramp held a switching cascade up to a latch. Fixed by a delay cell without positive feedback and by step-control probes in the conversion benches (``benches/step_probes.inc``), bench elements that load no node and shorten the steps in proportion to the distance from each crossing (doc/notes/conv-newton-nan.md).
-     - ``conv`` at tt (x = -0.8, 0, +0.8) and ff (+0.8) ran whole 128-cycle conversions this session, with the CPU time in the README. At ss the conversion stalls on int2's preset headroom (doc/notes/conv-ss-stall.md). The rows stay pending in CI for their cost (DR-11).
+     - ``conv`` at tt (x = -0.8, 0, +0.8), ss and ff (+0.8) runs whole 128-cycle conversions, with the CPU time in the README. The ss run stalled on int2's preset until the Ci2 switch was widened (doc/notes/conv-ss-stall.md). The rows stay pending in CI for their cost (DR-11).
    * - DR-14
      - The coarse sink started before the detector had released after the preset (1.5 ns margin at tt), and at ss one coarse phase ended at once and its fine phase started 62 mV high.
      - serious
@@ -100,13 +100,53 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
    * - DR-18
      - A 2 ns step cap alone would cost about 17 CPU minutes at ss, so the conversion budget could not hold.
      - serious
-     - The conv decks set the largest step to the stop time, so ngspice caps no step. The bench limits are set to 30 minutes, above the 20 and 30 CPU-minute budgets, because signoff's limit counts wall time.
-     - ``conv`` at ss, timed. Pending.
+     - The conv decks set the largest step to the stop time, so ngspice caps no step. The conv and conv_back2back benches get 20 minutes in CI, because a conversion costs about three times its budget and CI runs 14 of them (DR-11).
+     - ``conv`` at ss, timed by hand: 94 CPU minutes with the machine shared (doc/notes/conv-ss-stall.md). Pending.
    * - DR-19
      - The recovery interval was missing from the ss cycle budget, and a fine start of up to 8 mV would take the ss cycle to 1.31 us.
      - serious
      - Recovery of two delay cells after every coarse trip. The own row ``int1_fine_start_high`` now bounds the fine start at 4.5 mV at ss. It is missed (12.6 mV), so the ss fine phase takes up to 352 ns.
      - ``int1_block`` at ss; ``cycle_slow``. Both pending.
+   * - DR-16
+     - PD came from the controller's core, which is off in power-down, so a dead core released the bias and the detectors (about 31 uA at tt).
+     - serious
+     - An always-on island on VDDD (``spice/island.sp``) drives PD and RST_INT from NAND3 gates that stay high while the core's header is off or its rail is not yet sensed up, whatever the dead core drives.
+     - ``sleep`` at every corner (VDDA 9.7 nA at tt, 1.3 nA at ss, 368.5 nA at ff, the last waiting for the VDDA header of DR-15). ``wake``.
+   * - DR-17
+     - Output clamps on VDDD leaked through their off PMOS, 4 to 5.3 nA each at ff, 80 to 106 nA for 20 pins against a 40 nA share.
+     - serious
+     - The core and its pin drivers run on a switched rail behind a 40 um, L = 0.5 um PMOS header. Each pin is held low by one minimum NMOS gated from the island.
+     - ``sleep`` at ff with VDDD printed apart: 21.6 nA, of which about 9.3 nA is the header.
+   * - DR-20
+     - OpenSTA's Liberty estimate would not measure the locked row, which names the controller's gate netlist on transistors.
+     - moderate
+     - Not built: the controller's charge per CLK period and per CYC edge measured on its gate netlist at transistor level in short windows and scaled by a conversion's counts.
+     - ``active_current``. Pending.
+   * - DR-21
+     - A power-down of one CLK sagged the core's rail only a few mV, so a reset that sensed the rail would never fire and the core could come back with DONE high and the old code.
+     - moderate
+     - The island holds the core's reset while the header is off and releases it only after a delayed copy of the rail is up, which is cleared whenever the header is off, and then through a two-flop synchroniser on CLK. START and DONE are a four-phase handshake.
+     - ``bash benches/logic/run_cosim.sh tt|ss|ff``: a second conversion started one CLK after START fell gives the same code as the first at all three corners. The logic and reset benches check the handshake in every case.
+   * - DR-22
+     - The coarse sink's drain swings, so NB is kicked +26 mV and -19 mV and is still -8 mV when the fine phase starts, and NCAS moves 11 to 13 mV. Every NB mirror is about 21% low then, and the fine trip point spreads 0.17 mV at X, signal dependent.
+     - serious
+     - Not built. Decoupling NB, PB and NCAS inside the bias cell was tried and dropped: 2 to 10 pF on NB took bias_startup to 2.0 to 4.6 us, any capacitor on PB stopped or delayed the start-up, and even 0.3 pF on NCAS gave 2.6 us at ss (doc/notes/bias-line-decoupling.md). A steered coarse sink in int1 and int2, whose NB device always conducts, is the next step.
+     - ``int1_block`` (fine overshoot spread). Pending.
+   * - DR-23
+     - The Ci1 switch sees X at 0.60 V during the preset and dumps 1.1 to 1.8 fC onto Ci1 at T's fall, 0.9 to 1.5 mV at the input, moving with the corner.
+     - serious
+     - Not built: a transmission gate with half-size dummies, or a bootstrapped switch.
+     - ``int1_block`` charge offset at three corners. Pending.
+   * - DR-24
+     - The fine sink runs at about 0.4 uA at tt, twice the plan, and its ratio to the coarse sink moves over corners.
+     - moderate
+     - Not built: a fine sink from unit devices in series.
+     - ``int1_block`` (fine slope) at three corners. Pending.
+   * - DR-25
+     - ZCD1's pair at 12 uA gives about 15 nV/rtHz, 23 to 35 uV after weighting at N = 256 against a 20 uV share.
+     - moderate
+     - Not built: .noise on ZCD1 at its crossing before the tail current is fixed.
+     - ``model_noise``. Pending.
    * - DR-26
      - The int1 block bench held T high 300 ns after the trip while VS2 drifted, and its VS1 step came after the trip, so two of its rows measured the bench.
      - moderate
