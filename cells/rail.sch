@@ -35,8 +35,8 @@ C {lab_pin.sym} 20 180 0 1 {name=lcMHDR_d lab=VDDA_SW}
 N 20 110 26 110 {lab=VDDA}
 N 26 110 26 150 {lab=VDDA}
 C {lab_pin.sym} 26 150 0 1 {name=lcMHDR_b lab=VDDA}
-T {empties the rail within about 10 ns of PD,
-so the clamps never fight a live gate} 460 60 0 0 0.2 0.2 {}
+T {empties the rail within about 35 ns of PD at ss,
+so the clamps do not fight a live gate for long} 460 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 110 0 0 {name=MDIS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 110 0 0 {name=lcMDIS_g lab=PD}
 N 440 80 440 60 {lab=VDDA_SW}
