@@ -18,7 +18,7 @@ Their pull-downs are two NMOS in series, which leak about half as much as one de
 
 ## Power-down
 
-PD turns the header off and the pull-down brings the rail below 10% of VDDA within 36 ns at ss (15 ns at ff), so every gate on the rail settles at VSS and the clamps do not fight a live gate for long. The clamps hold S, B, T, P, C and F of both integrators, LAT, CYC, Y and VALID at VSS, so the drivers on VDDA keep every PMOS switch off and the controller sees a valid low on Y and CYC. Inside each integrator, PD also clamps the threshold-stage input TI (two devices in series), the replica stage output T2, and the Cy and step switch gates TY, TYN, ST and STN.
+PD turns the header off and the pull-down brings the rail below 10% of VDDA within about 35 ns at ss (15 ns at ff), so every gate on the rail settles at VSS and the clamps do not fight a live gate for long. The clamps hold S, B, T, P, C and F of both integrators, LAT, CYC, Y and VALID at VSS, so the drivers on VDDA keep every PMOS switch off and the controller sees a valid low on Y and CYC. Inside each integrator, PD also clamps the threshold-stage input TI (two devices in series), the replica stage output T2, and the Cy and step switch gates TY, TYN, ST and STN.
 
 The old preset device (4 um / 0.13 um) leaked 13.8 nA at ff from VDDA into VO, which the reset pair holds at VR1, and the bias cell pulls VR1 to VSS. MPRE is now 12 um / 0.3 um in int1 and 6 um / 0.3 um in int2. It drives more than the old device at every corner (53% more at ss, 7% at ff, with 50 mV across it) and leaks a third as much at ff. The switch bench copy of int1's preset device at ss gives 0.41 kOhm and 1.3 ns on 3.1 pF, against 0.63 kOhm and 1.9 ns before. Its driver grew with it, so the PN edges stay fast.
 
