@@ -20,10 +20,10 @@ xp nb 0 n vp sg13_lv_pmos w={w} l=0.13u ng=1 m=1
 vg g 0 {vdd}
 vp vp 0 {vdd}
 .ends
-.subckt psw n op=0 w=1u
+.subckt psw n op=0 w=1u l=0.13u
 va n 0 {op}
 vb nb 0 {op - 1m}
-xp nb 0 n vp sg13_lv_pmos w={w} l=0.13u ng=1 m=1
+xp nb 0 n vp sg13_lv_pmos w={w} l={l} ng=1 m=1
 vp vp 0 {vdd}
 .ends
 
@@ -36,7 +36,7 @@ x1_mcr n5 nsw op=0.3 w=2u
 x1_mcg n6 nsw op=0 w=2u
 x1_myr n7 nsw op=0.3 w=8u
 x1_myg n8 nsw op=0 w=8u
-x1_mpre n9 psw op={vdd} w=4u
+x1_mpre n9 psw op={vdd} w=12u l=0.3u
 x1_mrs n10 tgate op=0.55 w=4u
 x1_maz n11 nsw op=0.45 w=0.3u
 

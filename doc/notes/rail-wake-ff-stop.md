@@ -13,4 +13,4 @@ These variants of the same deck all stopped there or soon after:
 
 With the step-control probes of the conversion benches (benches/step_probes.inc, included after the DUT) the same deck runs through, and wake_us is 2.162 us at ff (build/work/h3/wakedbg/probes.sp). The probes load no node of the macro.
 
-Open: benches/wake.sp has no step probes, and at ff it now depends on where the steps happen to fall. Including benches/step_probes.inc in the wake bench, as the conversion benches do, is the fix we propose.
+Fix: benches/wake.sp includes benches/step_probes.inc after the DUT, as the conversion benches do. With the controller's island and the switched VDDA rail merged, wake_us is 2.389, 2.885 and 2.167 us at tt, ss and ff (`signoff sim signoff/radzic.toml wake --corner C --samples 0`, commit of this note).
