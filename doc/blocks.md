@@ -1,6 +1,6 @@
 # RADZIC block interfaces
 
-The modulator is built from five xschem leaf cells (int1, int2, cmp, bias, dly) and one SPICE level of standard cells (seq). The levels above them (modulator, radzic) are SPICE and hold no devices of their own. Every logic signal between the analog blocks is active high and swings between VSS and VDDA. Every block makes the complements it needs itself.
+The modulator is built from six xschem leaf cells (int1, int2, cmp, bias, dly, rail) and one SPICE level of standard cells (seq). The levels above them (modulator, radzic) are SPICE and hold no devices of their own. Every logic signal between the analog blocks is active high and swings between VSS and VDDA. Every block makes the complements it needs itself.
 
 ## Bias distribution
 
@@ -23,9 +23,12 @@ The unit current comes from a constant-gm reference, so it is about 0.6 of typic
 | bias | VDDA VSS PD NB PB NCAS VS1 VS2 VR1 VR2 |
 | dly | VDDA VSS NB PB IN OUT |
 | cmp | VDDA VSS INP INN LAT RST Y VALID |
-| int1 | VDDA VSS VIN VREF VS VR NB PB NCAS RST Y S B T P C F VO ZC |
-| int2 | VDDA VSS VIN VREF VS VR VO1 VR1 NB PB NCAS RST Y S B T P C F VO ZC |
+| int1 | VDDA VDDA_SW VSS VIN VREF VS VR NB PB NCAS RST PD Y S B T P C F VO ZC |
+| int2 | VDDA VDDA_SW VSS VIN VREF VS VR VO1 VR1 NB PB NCAS RST PD Y S B T P C F VO ZC |
+| rail | VDDA VSS PD VDDA_SW S1 B1 T1 P1 C1 F1 S2 B2 T2 P2 C2 F2 LAT CYC Y VALID |
 
+- rail: a 20 um, L = 0.5 um PMOS header from VDDA to VDDA_SW, off while PD is high, with a pull-down that empties the rail in power-down, 8.6 pF of decoupling, and one NMOS clamp to VSS on each sequencer and comparator output. The sequencer, the delay cells, the comparator and the local logic of int1 and int2 run from VDDA_SW. The detectors' PB-biased stages and the drivers of the PMOS switch gates stay on VDDA, and in power-down PD clamps the threshold-stage inputs, the replica node T2 and the Cy and step switch gates (doc/notes/rail-powerdown.md).
+- bias: each Vs and Vr buffer closes its loop through a 25 Ohm sense link (RFB_S1, RFB_S2, RFB_R1, RFB_R2), where the stability bench opens it.
 - dly: OUT rises a delay td after IN rises and falls within about 1 ns of IN falling. td is about 10 ns at tt (14.7 ns at ss, 8.2 ns at ff) and follows the unit current. The cell is a ramp and a chain of inverters with no positive feedback, so a ramp that crosses the threshold inside one long time step leaves no latch for the solver (doc/notes/conv-newton-nan.md).
 - cmp: a StrongARM latch with INP on Vo2 and INN on VR2, clocked by LAT high. An SR latch of NAND gates holds Y. VALID is high once the latch has decided and low while LAT is low. RST high sets Y = 1 (y = +1).
 - int1, int2: S closes the top-plate and held-reference switches to VS and auto-zeroes the detector. B connects the bottom plates to their sampling levels and T to their transfer levels. T also joins the integrating capacitor to X, which it leaves while the cell samples, so that kicks on X and VS never reach the stored state. int2 latches Y while T is high, because the comparator decides before T2 falls. P presets VO to VDDA. C enables the coarse sink. The early-threshold step is applied when T rises and removed when C falls, held by a small latch in the cell, so the detector releases after the preset only once X is above the early threshold. The step is a capacitor ratio of VREF (int1 280 fF, int2 173 fF, against the held reference), so it does not follow VDDA. F enables the fine sink. RST resets the integrating capacitor (VO to VR) and is high during the start phase P0. Y is the bit fed back (1 for y = +1). ZC is high while X is below its held reference (tripped). ZC has no meaning while S or P is high.
