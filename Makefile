@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := int1 int2 cmp bias dly rail
+CELLS := int1 int2 cmp bias dly
 BUILD := build
 
 .PHONY: all netlists venv test clean

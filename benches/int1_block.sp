@@ -88,10 +88,8 @@ xfine f_int recover_done fine_done_n t vdda 0 sg13g2_and3_1
 xfbuf f f_int vdda 0 sg13g2_buf_1
 
 * DEVICE AND ITS LOAD
-* local logic of both integrators on the switched rail, header on
-xrail vdda 0 pd vdda_sw 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rail
-xdut vdda vdda_sw 0 vin vref vs1 vr1 nb pb ncas rst pd y s b t p c f vo1 zc int1
-xload vdda vdda_sw 0 vin vref vs2 vr2 vo1 vr1 nb pb ncas rst pd y vdda vdda 0 0 0 0 vo2 zc2 int2
+xdut vdda 0 vin vref vs1 vr1 nb pb ncas rst y s b t p c f vo1 zc int1
+xload vdda 0 vin vref vs2 vr2 vo1 vr1 nb pb ncas rst y vdda vdda 0 0 0 0 vo2 zc2 int2
 cwzc zc 0 10f
 
 .option method=gear reltol=1e-4

@@ -27,8 +27,8 @@ xbhigh high vdrv vdrv 0 sg13g2_buf_1
 
 * MODULATOR ANALOG BLOCKS, BIAS RUNNING
 xbias vdda 0 low nb pb ncas vs1 vs2 vr1 vr2 bias
-xint1 vdda vdda 0 vin vref vs1 vr1 nb pb ncas sample low high sample sample transfer transfer low low vo1 zc1 int1
-xint2 vdda vdda 0 vin vref vs2 vr2 vo1 vr1 nb pb ncas sample low high sample sample transfer transfer low low vo2 zc2 int2
+xint1 vdda 0 vin vref vs1 vr1 nb pb ncas sample high sample sample transfer transfer low low vo1 zc1 int1
+xint2 vdda 0 vin vref vs2 vr2 vo1 vr1 nb pb ncas sample high sample sample transfer transfer low low vo2 zc2 int2
 xcmp vdda 0 vo2 vr2 low sample y valid cmp
 
 * LOOP OPENING

@@ -36,7 +36,7 @@ x1_mcr n5 nsw op=0.3 w=2u
 x1_mcg n6 nsw op=0 w=2u
 x1_myr n7 nsw op=0.3 w=8u
 x1_myg n8 nsw op=0 w=8u
-x1_mpre n9 psw op={vdd} w=12u l=0.3u
+x1_mpre n9 psw op={vdd} w=4u
 x1_mrs n10 tgate op=0.55 w=4u
 x1_maz n11 nsw op=0.45 w=0.3u
 

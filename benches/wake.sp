@@ -35,8 +35,8 @@ xdut vdda vddd 0 vin vref clk rst_n start cyc0 cyc1 done busy ovr
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 radzic
 
 * STEP-CONTROL PROBES (bench elements that load no node of the macro)
-* The first cycle carries both integrators through their trips, and at ff the
-* run stopped at int1's first fine trip without them (doc/notes/rail-wake-ff-stop.md).
+* The first cycle carries both integrators through their trips, where a long
+* step can otherwise hold a whole switching cascade (doc/notes/conv-newton-nan.md).
 .include $ROOT/benches/step_probes.inc
 
 * output pins, pad and wiring estimate

@@ -6,7 +6,6 @@ S {}
 E {}
 T {int1: first zero-crossing-based integrator, Cu = 100 fF} -600 -250 0 0 0.4 0.4 {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=VDDA}
-C {iopin.sym} -600 15 0 0 {name=p_sw lab=VDDA_SW}
 C {iopin.sym} -600 30 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 90 0 0 {name=p3 lab=VIN}
 C {ipin.sym} -600 120 0 0 {name=p4 lab=VREF}
@@ -16,7 +15,6 @@ C {ipin.sym} -600 210 0 0 {name=p7 lab=NB}
 C {ipin.sym} -600 240 0 0 {name=p8 lab=PB}
 C {ipin.sym} -600 270 0 0 {name=p9 lab=NCAS}
 C {ipin.sym} -600 300 0 0 {name=p10 lab=RST}
-C {ipin.sym} -600 315 0 0 {name=p_pd lab=PD}
 C {ipin.sym} -600 330 0 0 {name=p11 lab=Y}
 C {ipin.sym} -600 360 0 0 {name=p12 lab=S}
 C {ipin.sym} -600 390 0 0 {name=p13 lab=B}
@@ -128,12 +126,12 @@ N 440 970 446 970 {lab=VDDA}
 N 446 970 446 1010 {lab=VDDA}
 C {lab_pin.sym} 446 1010 0 1 {name=l907 lab=VDDA}
 T {T inverter for the PMOS half} 530 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 970 0 0 {name=MTIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 970 0 0 {name=MTIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 0 {name=l908 lab=T}
 N 860 940 860 920 {lab=TN}
 C {lab_pin.sym} 860 920 0 1 {name=l909 lab=TN}
-N 860 1000 860 1040 {lab=TNS}
-C {lab_pin.sym} 860 1040 0 1 {name=l910 lab=TNS}
+N 860 1000 860 1040 {lab=VSS}
+C {lab_pin.sym} 860 1040 0 1 {name=l910 lab=VSS}
 N 860 970 866 970 {lab=VSS}
 N 866 970 866 1010 {lab=VSS}
 C {lab_pin.sym} 866 1010 0 1 {name=l911 lab=VSS}
@@ -240,7 +238,7 @@ N 440 1870 446 1870 {lab=VSS}
 N 446 1870 446 1910 {lab=VSS}
 C {lab_pin.sym} 446 1910 0 1 {name=l83 lab=VSS}
 T {VO PRESET AND RESET} -60 2110 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2220 0 0 {name=MPRE l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2220 0 0 {name=MPRE l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2220 0 0 {name=l84 lab=PN}
 N 20 2190 20 2170 {lab=VDDA}
 C {lab_pin.sym} 20 2170 0 1 {name=l85 lab=VDDA}
@@ -249,9 +247,7 @@ C {lab_pin.sym} 20 2290 0 1 {name=l86 lab=VO}
 N 20 2220 26 2220 {lab=VDDA}
 N 26 2220 26 2260 {lab=VDDA}
 C {lab_pin.sym} 26 2260 0 1 {name=l87 lab=VDDA}
-T {lifts 3.1 pF to VDDA in 10 ns. At L = 0.3 um it
-drives as much as 4 um / 0.13 um at every corner
-and leaks 4.8 nA at ff instead of 13.8 nA} 110 2200 0 0 0.2 0.2 {}
+T {lifts 3.1 pF to VDDA in 10 ns} 110 2200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 2220 0 0 {name=MRSN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 2220 0 0 {name=l88 lab=RST}
 N 440 2190 440 2170 {lab=VO}
@@ -475,24 +471,24 @@ estimated at 0.1 mV at X} 2370 2020 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 3620 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 110 0 0 {name=MOSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 110 0 0 {name=l170 lab=SN}
-N 3700 80 3700 60 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 60 0 1 {name=l171 lab=VDDA_SW}
+N 3700 80 3700 60 {lab=VDDA}
+C {lab_pin.sym} 3700 60 0 1 {name=l171 lab=VDDA}
 N 3700 140 3700 180 {lab=ZA}
 C {lab_pin.sym} 3700 180 0 1 {name=l172 lab=ZA}
-N 3700 110 3706 110 {lab=VDDA_SW}
-N 3706 110 3706 150 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 150 0 1 {name=l173 lab=VDDA_SW}
+N 3700 110 3706 110 {lab=VDDA}
+N 3706 110 3706 150 {lab=VDDA}
+C {lab_pin.sym} 3706 150 0 1 {name=l173 lab=VDDA}
 T {NAND with SN holds ZC low through
 the auto-zero} 3790 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 110 0 0 {name=MOTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4080 110 0 0 {name=l174 lab=T3}
-N 4120 80 4120 60 {lab=VDDA_SW}
-C {lab_pin.sym} 4120 60 0 1 {name=l175 lab=VDDA_SW}
+N 4120 80 4120 60 {lab=VDDA}
+C {lab_pin.sym} 4120 60 0 1 {name=l175 lab=VDDA}
 N 4120 140 4120 180 {lab=ZA}
 C {lab_pin.sym} 4120 180 0 1 {name=l176 lab=ZA}
-N 4120 110 4126 110 {lab=VDDA_SW}
-N 4126 110 4126 150 {lab=VDDA_SW}
-C {lab_pin.sym} 4126 150 0 1 {name=l177 lab=VDDA_SW}
+N 4120 110 4126 110 {lab=VDDA}
+N 4126 110 4126 150 {lab=VDDA}
+C {lab_pin.sym} 4126 150 0 1 {name=l177 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 110 0 0 {name=MOTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4500 110 0 0 {name=l178 lab=T3}
 N 4540 80 4540 60 {lab=ZA}
@@ -513,13 +509,13 @@ N 4966 110 4966 150 {lab=VSS}
 C {lab_pin.sym} 4966 150 0 1 {name=l185 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 290 0 0 {name=MOCP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 290 0 0 {name=l186 lab=ZA}
-N 3700 260 3700 240 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 240 0 1 {name=l187 lab=VDDA_SW}
+N 3700 260 3700 240 {lab=VDDA}
+C {lab_pin.sym} 3700 240 0 1 {name=l187 lab=VDDA}
 N 3700 320 3700 360 {lab=ZC}
 C {lab_pin.sym} 3700 360 0 1 {name=l188 lab=ZC}
-N 3700 290 3706 290 {lab=VDDA_SW}
-N 3706 290 3706 330 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 330 0 1 {name=l189 lab=VDDA_SW}
+N 3700 290 3706 290 {lab=VDDA}
+N 3706 290 3706 330 {lab=VDDA}
+C {lab_pin.sym} 3706 330 0 1 {name=l189 lab=VDDA}
 T {drives the sequencer's gate and
 its wire} 3790 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 290 0 0 {name=MOCN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -534,13 +530,13 @@ C {lab_pin.sym} 4126 330 0 1 {name=l193 lab=VSS}
 T {LOCAL LOGIC} 3620 530 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 640 0 0 {name=MSIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 640 0 0 {name=l194 lab=S}
-N 3700 610 3700 590 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 590 0 1 {name=l195 lab=VDDA_SW}
+N 3700 610 3700 590 {lab=VDDA}
+C {lab_pin.sym} 3700 590 0 1 {name=l195 lab=VDDA}
 N 3700 670 3700 710 {lab=SN}
 C {lab_pin.sym} 3700 710 0 1 {name=l196 lab=SN}
-N 3700 640 3706 640 {lab=VDDA_SW}
-N 3706 640 3706 680 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 680 0 1 {name=l197 lab=VDDA_SW}
+N 3700 640 3706 640 {lab=VDDA}
+N 3706 640 3706 680 {lab=VDDA}
+C {lab_pin.sym} 3706 680 0 1 {name=l197 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 640 0 0 {name=MSIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4080 640 0 0 {name=l198 lab=S}
 N 4120 610 4120 590 {lab=SN}
@@ -559,16 +555,16 @@ C {lab_pin.sym} 4540 710 0 1 {name=l204 lab=BN}
 N 4540 640 4546 640 {lab=VDDA}
 N 4546 640 4546 680 {lab=VDDA}
 C {lab_pin.sym} 4546 680 0 1 {name=l205 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4940 640 0 0 {name=MBIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4940 640 0 0 {name=MBIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 640 0 0 {name=l206 lab=B}
 N 4960 610 4960 590 {lab=BN}
 C {lab_pin.sym} 4960 590 0 1 {name=l207 lab=BN}
-N 4960 670 4960 710 {lab=BNS}
-C {lab_pin.sym} 4960 710 0 1 {name=l208 lab=BNS}
+N 4960 670 4960 710 {lab=VSS}
+C {lab_pin.sym} 4960 710 0 1 {name=l208 lab=VSS}
 N 4960 640 4966 640 {lab=VSS}
 N 4966 640 4966 680 {lab=VSS}
 C {lab_pin.sym} 4966 680 0 1 {name=l209 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3680 820 0 0 {name=MPIP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3680 820 0 0 {name=MPIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 820 0 0 {name=l210 lab=P}
 N 3700 790 3700 770 {lab=VDDA}
 C {lab_pin.sym} 3700 770 0 1 {name=l211 lab=VDDA}
@@ -577,24 +573,24 @@ C {lab_pin.sym} 3700 890 0 1 {name=l212 lab=PN}
 N 3700 820 3706 820 {lab=VDDA}
 N 3706 820 3706 860 {lab=VDDA}
 C {lab_pin.sym} 3706 860 0 1 {name=l213 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4100 820 0 0 {name=MPIN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 820 0 0 {name=MPIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4080 820 0 0 {name=l214 lab=P}
 N 4120 790 4120 770 {lab=PN}
 C {lab_pin.sym} 4120 770 0 1 {name=l215 lab=PN}
-N 4120 850 4120 890 {lab=PNS}
-C {lab_pin.sym} 4120 890 0 1 {name=l216 lab=PNS}
+N 4120 850 4120 890 {lab=VSS}
+C {lab_pin.sym} 4120 890 0 1 {name=l216 lab=VSS}
 N 4120 820 4126 820 {lab=VSS}
 N 4126 820 4126 860 {lab=VSS}
 C {lab_pin.sym} 4126 860 0 1 {name=l217 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4520 820 0 0 {name=MRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4500 820 0 0 {name=l218 lab=RST}
-N 4540 790 4540 770 {lab=VDDA_SW}
-C {lab_pin.sym} 4540 770 0 1 {name=l219 lab=VDDA_SW}
+N 4540 790 4540 770 {lab=VDDA}
+C {lab_pin.sym} 4540 770 0 1 {name=l219 lab=VDDA}
 N 4540 850 4540 890 {lab=RSTN}
 C {lab_pin.sym} 4540 890 0 1 {name=l220 lab=RSTN}
-N 4540 820 4546 820 {lab=VDDA_SW}
-N 4546 820 4546 860 {lab=VDDA_SW}
-C {lab_pin.sym} 4546 860 0 1 {name=l221 lab=VDDA_SW}
+N 4540 820 4546 820 {lab=VDDA}
+N 4546 820 4546 860 {lab=VDDA}
+C {lab_pin.sym} 4546 860 0 1 {name=l221 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4940 820 0 0 {name=MRIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 820 0 0 {name=l222 lab=RST}
 N 4960 790 4960 770 {lab=RSTN}
@@ -606,23 +602,23 @@ N 4966 820 4966 860 {lab=VSS}
 C {lab_pin.sym} 4966 860 0 1 {name=l225 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 1000 0 0 {name=MYA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 1000 0 0 {name=l226 lab=T}
-N 3700 970 3700 950 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 950 0 1 {name=l227 lab=VDDA_SW}
+N 3700 970 3700 950 {lab=VDDA}
+C {lab_pin.sym} 3700 950 0 1 {name=l227 lab=VDDA}
 N 3700 1030 3700 1070 {lab=TYN}
 C {lab_pin.sym} 3700 1070 0 1 {name=l228 lab=TYN}
-N 3700 1000 3706 1000 {lab=VDDA_SW}
-N 3706 1000 3706 1040 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 1040 0 1 {name=l229 lab=VDDA_SW}
+N 3700 1000 3706 1000 {lab=VDDA}
+N 3706 1000 3706 1040 {lab=VDDA}
+C {lab_pin.sym} 3706 1040 0 1 {name=l229 lab=VDDA}
 T {NAND(T, Y) holds Cy at VSS} 3790 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 1000 0 0 {name=MYA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4080 1000 0 0 {name=l230 lab=Y}
-N 4120 970 4120 950 {lab=VDDA_SW}
-C {lab_pin.sym} 4120 950 0 1 {name=l231 lab=VDDA_SW}
+N 4120 970 4120 950 {lab=VDDA}
+C {lab_pin.sym} 4120 950 0 1 {name=l231 lab=VDDA}
 N 4120 1030 4120 1070 {lab=TYN}
 C {lab_pin.sym} 4120 1070 0 1 {name=l232 lab=TYN}
-N 4120 1000 4126 1000 {lab=VDDA_SW}
-N 4126 1000 4126 1040 {lab=VDDA_SW}
-C {lab_pin.sym} 4126 1040 0 1 {name=l233 lab=VDDA_SW}
+N 4120 1000 4126 1000 {lab=VDDA}
+N 4126 1000 4126 1040 {lab=VDDA}
+C {lab_pin.sym} 4126 1040 0 1 {name=l233 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 1000 0 0 {name=MYA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4500 1000 0 0 {name=l234 lab=T}
 N 4540 970 4540 950 {lab=TYN}
@@ -643,13 +639,13 @@ N 4966 1000 4966 1040 {lab=VSS}
 C {lab_pin.sym} 4966 1040 0 1 {name=l241 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 1180 0 0 {name=MYIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 1180 0 0 {name=l242 lab=TYN}
-N 3700 1150 3700 1130 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 1130 0 1 {name=l243 lab=VDDA_SW}
+N 3700 1150 3700 1130 {lab=VDDA}
+C {lab_pin.sym} 3700 1130 0 1 {name=l243 lab=VDDA}
 N 3700 1210 3700 1250 {lab=TY}
 C {lab_pin.sym} 3700 1250 0 1 {name=l244 lab=TY}
-N 3700 1180 3706 1180 {lab=VDDA_SW}
-N 3706 1180 3706 1220 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 1220 0 1 {name=l245 lab=VDDA_SW}
+N 3700 1180 3706 1180 {lab=VDDA}
+N 3706 1180 3706 1220 {lab=VDDA}
+C {lab_pin.sym} 3706 1220 0 1 {name=l245 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 1180 0 0 {name=MYIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4080 1180 0 0 {name=l246 lab=TYN}
 N 4120 1150 4120 1130 {lab=TY}
@@ -661,13 +657,13 @@ N 4126 1180 4126 1220 {lab=VSS}
 C {lab_pin.sym} 4126 1220 0 1 {name=l249 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4520 1180 0 0 {name=MCD1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4500 1180 0 0 {name=l250 lab=C}
-N 4540 1150 4540 1130 {lab=VDDA_SW}
-C {lab_pin.sym} 4540 1130 0 1 {name=l251 lab=VDDA_SW}
+N 4540 1150 4540 1130 {lab=VDDA}
+C {lab_pin.sym} 4540 1130 0 1 {name=l251 lab=VDDA}
 N 4540 1210 4540 1250 {lab=CN}
 C {lab_pin.sym} 4540 1250 0 1 {name=l252 lab=CN}
-N 4540 1180 4546 1180 {lab=VDDA_SW}
-N 4546 1180 4546 1220 {lab=VDDA_SW}
-C {lab_pin.sym} 4546 1220 0 1 {name=l253 lab=VDDA_SW}
+N 4540 1180 4546 1180 {lab=VDDA}
+N 4546 1180 4546 1220 {lab=VDDA}
+C {lab_pin.sym} 4546 1220 0 1 {name=l253 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4940 1180 0 0 {name=MCD1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 1180 0 0 {name=l254 lab=C}
 N 4960 1150 4960 1130 {lab=CN}
@@ -680,13 +676,13 @@ C {lab_pin.sym} 4966 1220 0 1 {name=l257 lab=VSS}
 T {EARLY-THRESHOLD STEP} 3620 1420 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 1530 0 0 {name=MSL1A l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 1530 0 0 {name=l258 lab=CN}
-N 3700 1500 3700 1480 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 1480 0 1 {name=l259 lab=VDDA_SW}
+N 3700 1500 3700 1480 {lab=VDDA}
+C {lab_pin.sym} 3700 1480 0 1 {name=l259 lab=VDDA}
 N 3700 1560 3700 1600 {lab=SQ}
 C {lab_pin.sym} 3700 1600 0 1 {name=l260 lab=SQ}
-N 3700 1530 3706 1530 {lab=VDDA_SW}
-N 3706 1530 3706 1570 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 1570 0 1 {name=l261 lab=VDDA_SW}
+N 3700 1530 3706 1530 {lab=VDDA}
+N 3706 1530 3706 1570 {lab=VDDA}
+C {lab_pin.sym} 3706 1570 0 1 {name=l261 lab=VDDA}
 T {the step stays on from T's rise to
 C's fall, so ZC releases after the
 preset only above the early
@@ -694,13 +690,13 @@ threshold; this latch remembers
 that C has been high} 3790 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 1530 0 0 {name=MSL1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4080 1530 0 0 {name=l262 lab=SQN}
-N 4120 1500 4120 1480 {lab=VDDA_SW}
-C {lab_pin.sym} 4120 1480 0 1 {name=l263 lab=VDDA_SW}
+N 4120 1500 4120 1480 {lab=VDDA}
+C {lab_pin.sym} 4120 1480 0 1 {name=l263 lab=VDDA}
 N 4120 1560 4120 1600 {lab=SQ}
 C {lab_pin.sym} 4120 1600 0 1 {name=l264 lab=SQ}
-N 4120 1530 4126 1530 {lab=VDDA_SW}
-N 4126 1530 4126 1570 {lab=VDDA_SW}
-C {lab_pin.sym} 4126 1570 0 1 {name=l265 lab=VDDA_SW}
+N 4120 1530 4126 1530 {lab=VDDA}
+N 4126 1530 4126 1570 {lab=VDDA}
+C {lab_pin.sym} 4126 1570 0 1 {name=l265 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 1530 0 0 {name=MSL1C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4500 1530 0 0 {name=l266 lab=CN}
 N 4540 1500 4540 1480 {lab=SQ}
@@ -721,22 +717,22 @@ N 4966 1530 4966 1570 {lab=VSS}
 C {lab_pin.sym} 4966 1570 0 1 {name=l273 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 1710 0 0 {name=MSL2A l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 1710 0 0 {name=l274 lab=T}
-N 3700 1680 3700 1660 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 1660 0 1 {name=l275 lab=VDDA_SW}
+N 3700 1680 3700 1660 {lab=VDDA}
+C {lab_pin.sym} 3700 1660 0 1 {name=l275 lab=VDDA}
 N 3700 1740 3700 1780 {lab=SQN}
 C {lab_pin.sym} 3700 1780 0 1 {name=l276 lab=SQN}
-N 3700 1710 3706 1710 {lab=VDDA_SW}
-N 3706 1710 3706 1750 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 1750 0 1 {name=l277 lab=VDDA_SW}
+N 3700 1710 3706 1710 {lab=VDDA}
+N 3706 1710 3706 1750 {lab=VDDA}
+C {lab_pin.sym} 3706 1750 0 1 {name=l277 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 1710 0 0 {name=MSL2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4080 1710 0 0 {name=l278 lab=SQ}
-N 4120 1680 4120 1660 {lab=VDDA_SW}
-C {lab_pin.sym} 4120 1660 0 1 {name=l279 lab=VDDA_SW}
+N 4120 1680 4120 1660 {lab=VDDA}
+C {lab_pin.sym} 4120 1660 0 1 {name=l279 lab=VDDA}
 N 4120 1740 4120 1780 {lab=SQN}
 C {lab_pin.sym} 4120 1780 0 1 {name=l280 lab=SQN}
-N 4120 1710 4126 1710 {lab=VDDA_SW}
-N 4126 1710 4126 1750 {lab=VDDA_SW}
-C {lab_pin.sym} 4126 1750 0 1 {name=l281 lab=VDDA_SW}
+N 4120 1710 4126 1710 {lab=VDDA}
+N 4126 1710 4126 1750 {lab=VDDA}
+C {lab_pin.sym} 4126 1750 0 1 {name=l281 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 1710 0 0 {name=MSL2C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4500 1710 0 0 {name=l282 lab=T}
 N 4540 1680 4540 1660 {lab=SQN}
@@ -757,23 +753,23 @@ N 4966 1710 4966 1750 {lab=VSS}
 C {lab_pin.sym} 4966 1750 0 1 {name=l289 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 1890 0 0 {name=MSL3A l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 1890 0 0 {name=l290 lab=SQ}
-N 3700 1860 3700 1840 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 1840 0 1 {name=l291 lab=VDDA_SW}
+N 3700 1860 3700 1840 {lab=VDDA}
+C {lab_pin.sym} 3700 1840 0 1 {name=l291 lab=VDDA}
 N 3700 1920 3700 1960 {lab=SM}
 C {lab_pin.sym} 3700 1960 0 1 {name=l292 lab=SM}
-N 3700 1890 3706 1890 {lab=VDDA_SW}
-N 3706 1890 3706 1930 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 1930 0 1 {name=l293 lab=VDDA_SW}
+N 3700 1890 3706 1890 {lab=VDDA}
+N 3706 1890 3706 1930 {lab=VDDA}
+C {lab_pin.sym} 3706 1930 0 1 {name=l293 lab=VDDA}
 T {low once C has fallen} 3790 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 1890 0 0 {name=MSL3B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4080 1890 0 0 {name=l294 lab=CN}
-N 4120 1860 4120 1840 {lab=VDDA_SW}
-C {lab_pin.sym} 4120 1840 0 1 {name=l295 lab=VDDA_SW}
+N 4120 1860 4120 1840 {lab=VDDA}
+C {lab_pin.sym} 4120 1840 0 1 {name=l295 lab=VDDA}
 N 4120 1920 4120 1960 {lab=SM}
 C {lab_pin.sym} 4120 1960 0 1 {name=l296 lab=SM}
-N 4120 1890 4126 1890 {lab=VDDA_SW}
-N 4126 1890 4126 1930 {lab=VDDA_SW}
-C {lab_pin.sym} 4126 1930 0 1 {name=l297 lab=VDDA_SW}
+N 4120 1890 4126 1890 {lab=VDDA}
+N 4126 1890 4126 1930 {lab=VDDA}
+C {lab_pin.sym} 4126 1930 0 1 {name=l297 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 1890 0 0 {name=MSL3C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4500 1890 0 0 {name=l298 lab=SQ}
 N 4540 1860 4540 1840 {lab=SM}
@@ -794,22 +790,22 @@ N 4966 1890 4966 1930 {lab=VSS}
 C {lab_pin.sym} 4966 1930 0 1 {name=l305 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 2070 0 0 {name=MSL4A l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 2070 0 0 {name=l306 lab=T}
-N 3700 2040 3700 2020 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 2020 0 1 {name=l307 lab=VDDA_SW}
+N 3700 2040 3700 2020 {lab=VDDA}
+C {lab_pin.sym} 3700 2020 0 1 {name=l307 lab=VDDA}
 N 3700 2100 3700 2140 {lab=STN}
 C {lab_pin.sym} 3700 2140 0 1 {name=l308 lab=STN}
-N 3700 2070 3706 2070 {lab=VDDA_SW}
-N 3706 2070 3706 2110 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 2110 0 1 {name=l309 lab=VDDA_SW}
+N 3700 2070 3706 2070 {lab=VDDA}
+N 3706 2070 3706 2110 {lab=VDDA}
+C {lab_pin.sym} 3706 2110 0 1 {name=l309 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 2070 0 0 {name=MSL4B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4080 2070 0 0 {name=l310 lab=SM}
-N 4120 2040 4120 2020 {lab=VDDA_SW}
-C {lab_pin.sym} 4120 2020 0 1 {name=l311 lab=VDDA_SW}
+N 4120 2040 4120 2020 {lab=VDDA}
+C {lab_pin.sym} 4120 2020 0 1 {name=l311 lab=VDDA}
 N 4120 2100 4120 2140 {lab=STN}
 C {lab_pin.sym} 4120 2140 0 1 {name=l312 lab=STN}
-N 4120 2070 4126 2070 {lab=VDDA_SW}
-N 4126 2070 4126 2110 {lab=VDDA_SW}
-C {lab_pin.sym} 4126 2110 0 1 {name=l313 lab=VDDA_SW}
+N 4120 2070 4126 2070 {lab=VDDA}
+N 4126 2070 4126 2110 {lab=VDDA}
+C {lab_pin.sym} 4126 2110 0 1 {name=l313 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 2070 0 0 {name=MSL4C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4500 2070 0 0 {name=l314 lab=T}
 N 4540 2040 4540 2020 {lab=STN}
@@ -830,13 +826,13 @@ N 4966 2070 4966 2110 {lab=VSS}
 C {lab_pin.sym} 4966 2110 0 1 {name=l321 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 2250 0 0 {name=MSL5P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 2250 0 0 {name=l322 lab=STN}
-N 3700 2220 3700 2200 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 2200 0 1 {name=l323 lab=VDDA_SW}
+N 3700 2220 3700 2200 {lab=VDDA}
+C {lab_pin.sym} 3700 2200 0 1 {name=l323 lab=VDDA}
 N 3700 2280 3700 2320 {lab=ST}
 C {lab_pin.sym} 3700 2320 0 1 {name=l324 lab=ST}
-N 3700 2250 3706 2250 {lab=VDDA_SW}
-N 3706 2250 3706 2290 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 2290 0 1 {name=l325 lab=VDDA_SW}
+N 3700 2250 3706 2250 {lab=VDDA}
+N 3706 2250 3706 2290 {lab=VDDA}
+C {lab_pin.sym} 3706 2290 0 1 {name=l325 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 2250 0 0 {name=MSL5N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4080 2250 0 0 {name=l326 lab=STN}
 N 4120 2220 4120 2200 {lab=ST}
@@ -867,105 +863,3 @@ C {lab_pin.sym} 4960 2320 0 1 {name=l336 lab=VSS}
 N 4960 2250 4966 2250 {lab=VSS}
 N 4966 2250 4966 2290 {lab=VSS}
 C {lab_pin.sym} 4966 2290 0 1 {name=l337 lab=VSS}
-T {POWER-DOWN CLAMPS} 5440 0 0 0 0.4 0.4 {}
-T {Local logic runs from VDDA_SW. The drivers of TN, BN and PN stay on VDDA,
-so the PMOS switches stay off while T, B and P are held low. RSTN may
-follow the dead rail, because RST is high in power-down and its switch
-pair is on anyway.} 5440 2400 0 0 0.2 0.2 {}
-T {two in series: under 0.12 nA at ff
-while TI holds its auto-zero level} 5540 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 110 0 0 {name=MCLTI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5480 110 0 0 {name=lcMCLTI_g lab=PD}
-N 5520 80 5520 60 {lab=TI}
-C {lab_pin.sym} 5520 60 0 1 {name=lcMCLTI_d lab=TI}
-N 5520 140 5520 180 {lab=TIC}
-C {lab_pin.sym} 5520 180 0 1 {name=lcMCLTI_s lab=TIC}
-N 5520 110 5526 110 {lab=VSS}
-N 5526 110 5526 150 {lab=VSS}
-C {lab_pin.sym} 5526 150 0 1 {name=lcMCLTI_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5920 110 0 0 {name=MCLTIS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5900 110 0 0 {name=lcMCLTIS_g lab=PD}
-N 5940 80 5940 60 {lab=TIC}
-C {lab_pin.sym} 5940 60 0 1 {name=lcMCLTIS_d lab=TIC}
-N 5940 140 5940 180 {lab=VSS}
-C {lab_pin.sym} 5940 180 0 1 {name=lcMCLTIS_s lab=VSS}
-N 5940 110 5946 110 {lab=VSS}
-N 5946 110 5946 150 {lab=VSS}
-C {lab_pin.sym} 5946 150 0 1 {name=lcMCLTIS_b lab=VSS}
-T {holds a dead node at VSS} 5540 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 400 0 0 {name=MCLT2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5480 400 0 0 {name=lcMCLT2_g lab=PD}
-N 5520 370 5520 350 {lab=T2}
-C {lab_pin.sym} 5520 350 0 1 {name=lcMCLT2_d lab=T2}
-N 5520 430 5520 470 {lab=VSS}
-C {lab_pin.sym} 5520 470 0 1 {name=lcMCLT2_s lab=VSS}
-N 5520 400 5526 400 {lab=VSS}
-N 5526 400 5526 440 {lab=VSS}
-C {lab_pin.sym} 5526 440 0 1 {name=lcMCLT2_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5920 580 0 0 {name=MCLTY l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5900 580 0 0 {name=lcMCLTY_g lab=PD}
-N 5940 550 5940 530 {lab=TY}
-C {lab_pin.sym} 5940 530 0 1 {name=lcMCLTY_d lab=TY}
-N 5940 610 5940 650 {lab=VSS}
-C {lab_pin.sym} 5940 650 0 1 {name=lcMCLTY_s lab=VSS}
-N 5940 580 5946 580 {lab=VSS}
-N 5946 580 5946 620 {lab=VSS}
-C {lab_pin.sym} 5946 620 0 1 {name=lcMCLTY_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 760 0 0 {name=MCLTYN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5480 760 0 0 {name=lcMCLTYN_g lab=PD}
-N 5520 730 5520 710 {lab=TYN}
-C {lab_pin.sym} 5520 710 0 1 {name=lcMCLTYN_d lab=TYN}
-N 5520 790 5520 830 {lab=VSS}
-C {lab_pin.sym} 5520 830 0 1 {name=lcMCLTYN_s lab=VSS}
-N 5520 760 5526 760 {lab=VSS}
-N 5526 760 5526 800 {lab=VSS}
-C {lab_pin.sym} 5526 800 0 1 {name=lcMCLTYN_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5920 760 0 0 {name=MCLST l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5900 760 0 0 {name=lcMCLST_g lab=PD}
-N 5940 730 5940 710 {lab=ST}
-C {lab_pin.sym} 5940 710 0 1 {name=lcMCLST_d lab=ST}
-N 5940 790 5940 830 {lab=VSS}
-C {lab_pin.sym} 5940 830 0 1 {name=lcMCLST_s lab=VSS}
-N 5940 760 5946 760 {lab=VSS}
-N 5946 760 5946 800 {lab=VSS}
-C {lab_pin.sym} 5946 800 0 1 {name=lcMCLST_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 940 0 0 {name=MCLSTN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5480 940 0 0 {name=lcMCLSTN_g lab=PD}
-N 5520 910 5520 890 {lab=STN}
-C {lab_pin.sym} 5520 890 0 1 {name=lcMCLSTN_d lab=STN}
-N 5520 970 5520 1010 {lab=VSS}
-C {lab_pin.sym} 5520 1010 0 1 {name=lcMCLSTN_s lab=VSS}
-N 5520 940 5526 940 {lab=VSS}
-N 5526 940 5526 980 {lab=VSS}
-C {lab_pin.sym} 5526 980 0 1 {name=lcMCLSTN_b lab=VSS}
-T {VDDA DRIVER FEET} 6280 0 0 0 0.4 0.4 {}
-T {PN drives the wider preset gate.
-Two devices in series leak half
-as much as one of the same drive} 6380 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6340 110 0 0 {name=MPINS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6320 110 0 0 {name=lcMPINS_g lab=P}
-N 6360 80 6360 60 {lab=PNS}
-C {lab_pin.sym} 6360 60 0 1 {name=lcMPINS_d lab=PNS}
-N 6360 140 6360 180 {lab=VSS}
-C {lab_pin.sym} 6360 180 0 1 {name=lcMPINS_s lab=VSS}
-N 6360 110 6366 110 {lab=VSS}
-N 6366 110 6366 150 {lab=VSS}
-C {lab_pin.sym} 6366 150 0 1 {name=lcMPINS_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6340 400 0 0 {name=MTINS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6320 400 0 0 {name=lcMTINS_g lab=T}
-N 6360 370 6360 350 {lab=TNS}
-C {lab_pin.sym} 6360 350 0 1 {name=lcMTINS_d lab=TNS}
-N 6360 430 6360 470 {lab=VSS}
-C {lab_pin.sym} 6360 470 0 1 {name=lcMTINS_s lab=VSS}
-N 6360 400 6366 400 {lab=VSS}
-N 6366 400 6366 440 {lab=VSS}
-C {lab_pin.sym} 6366 440 0 1 {name=lcMTINS_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6340 580 0 0 {name=MBINS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6320 580 0 0 {name=lcMBINS_g lab=B}
-N 6360 550 6360 530 {lab=BNS}
-C {lab_pin.sym} 6360 530 0 1 {name=lcMBINS_d lab=BNS}
-N 6360 610 6360 650 {lab=VSS}
-C {lab_pin.sym} 6360 650 0 1 {name=lcMBINS_s lab=VSS}
-N 6360 580 6366 580 {lab=VSS}
-N 6366 580 6366 620 {lab=VSS}
-C {lab_pin.sym} 6366 620 0 1 {name=lcMBINS_b lab=VSS}

@@ -6,7 +6,6 @@ S {}
 E {}
 T {int2: second zero-crossing-based integrator, Cu2 = 25 fF} -600 -250 0 0 0.4 0.4 {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=VDDA}
-C {iopin.sym} -600 15 0 0 {name=p_sw lab=VDDA_SW}
 C {iopin.sym} -600 30 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 90 0 0 {name=p3 lab=VIN}
 C {ipin.sym} -600 120 0 0 {name=p4 lab=VREF}
@@ -18,7 +17,6 @@ C {ipin.sym} -600 270 0 0 {name=p9 lab=NB}
 C {ipin.sym} -600 300 0 0 {name=p10 lab=PB}
 C {ipin.sym} -600 330 0 0 {name=p11 lab=NCAS}
 C {ipin.sym} -600 360 0 0 {name=p12 lab=RST}
-C {ipin.sym} -600 375 0 0 {name=p_pd lab=PD}
 C {ipin.sym} -600 390 0 0 {name=p13 lab=Y}
 C {ipin.sym} -600 420 0 0 {name=p14 lab=S}
 C {ipin.sym} -600 450 0 0 {name=p15 lab=B}
@@ -273,17 +271,17 @@ C {lab_pin.sym} 20 2470 0 1 {name=l104 lab=TN}
 N 20 2400 26 2400 {lab=VDDA}
 N 26 2400 26 2440 {lab=VDDA}
 C {lab_pin.sym} 26 2440 0 1 {name=l105 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2400 0 0 {name=MTIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2400 0 0 {name=MTIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 2400 0 0 {name=l106 lab=T}
 N 440 2370 440 2350 {lab=TN}
 C {lab_pin.sym} 440 2350 0 1 {name=l107 lab=TN}
-N 440 2430 440 2470 {lab=TNS}
-C {lab_pin.sym} 440 2470 0 1 {name=l108 lab=TNS}
+N 440 2430 440 2470 {lab=VSS}
+C {lab_pin.sym} 440 2470 0 1 {name=l108 lab=VSS}
 N 440 2400 446 2400 {lab=VSS}
 N 446 2400 446 2440 {lab=VSS}
 C {lab_pin.sym} 446 2440 0 1 {name=l109 lab=VSS}
 T {VO PRESET AND RESET} -60 2640 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2750 0 0 {name=MPRE l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2750 0 0 {name=MPRE l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2750 0 0 {name=l110 lab=PN}
 N 20 2720 20 2700 {lab=VDDA}
 C {lab_pin.sym} 20 2700 0 1 {name=l111 lab=VDDA}
@@ -292,9 +290,7 @@ C {lab_pin.sym} 20 2820 0 1 {name=l112 lab=VO}
 N 20 2750 26 2750 {lab=VDDA}
 N 26 2750 26 2790 {lab=VDDA}
 C {lab_pin.sym} 26 2790 0 1 {name=l113 lab=VDDA}
-T {lifts 1 pF to VDDA in 10 ns. At L = 0.3 um it
-drives as much as 2 um / 0.13 um at every corner
-and leaks 2.4 nA at ff instead of 7.5 nA} 110 2730 0 0 0.2 0.2 {}
+T {lifts 1 pF to VDDA in 10 ns} 110 2730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 2750 0 0 {name=MRSN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 2750 0 0 {name=l114 lab=RST}
 N 440 2720 440 2700 {lab=VO}
@@ -513,24 +509,24 @@ T2 falls from VDDA} 2370 2020 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 1780 2280 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 2390 0 0 {name=MOSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2390 0 0 {name=l196 lab=SN}
-N 1860 2360 1860 2340 {lab=VDDA_SW}
-C {lab_pin.sym} 1860 2340 0 1 {name=l197 lab=VDDA_SW}
+N 1860 2360 1860 2340 {lab=VDDA}
+C {lab_pin.sym} 1860 2340 0 1 {name=l197 lab=VDDA}
 N 1860 2420 1860 2460 {lab=ZA}
 C {lab_pin.sym} 1860 2460 0 1 {name=l198 lab=ZA}
-N 1860 2390 1866 2390 {lab=VDDA_SW}
-N 1866 2390 1866 2430 {lab=VDDA_SW}
-C {lab_pin.sym} 1866 2430 0 1 {name=l199 lab=VDDA_SW}
+N 1860 2390 1866 2390 {lab=VDDA}
+N 1866 2390 1866 2430 {lab=VDDA}
+C {lab_pin.sym} 1866 2430 0 1 {name=l199 lab=VDDA}
 T {NAND with SN holds ZC low through
 the auto-zero} 1950 2370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2260 2390 0 0 {name=MOTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2240 2390 0 0 {name=l200 lab=T3}
-N 2280 2360 2280 2340 {lab=VDDA_SW}
-C {lab_pin.sym} 2280 2340 0 1 {name=l201 lab=VDDA_SW}
+N 2280 2360 2280 2340 {lab=VDDA}
+C {lab_pin.sym} 2280 2340 0 1 {name=l201 lab=VDDA}
 N 2280 2420 2280 2460 {lab=ZA}
 C {lab_pin.sym} 2280 2460 0 1 {name=l202 lab=ZA}
-N 2280 2390 2286 2390 {lab=VDDA_SW}
-N 2286 2390 2286 2430 {lab=VDDA_SW}
-C {lab_pin.sym} 2286 2430 0 1 {name=l203 lab=VDDA_SW}
+N 2280 2390 2286 2390 {lab=VDDA}
+N 2286 2390 2286 2430 {lab=VDDA}
+C {lab_pin.sym} 2286 2430 0 1 {name=l203 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2680 2390 0 0 {name=MOTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2660 2390 0 0 {name=l204 lab=T3}
 N 2700 2360 2700 2340 {lab=ZA}
@@ -551,13 +547,13 @@ N 3126 2390 3126 2430 {lab=VSS}
 C {lab_pin.sym} 3126 2430 0 1 {name=l211 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 2570 0 0 {name=MOCP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2570 0 0 {name=l212 lab=ZA}
-N 1860 2540 1860 2520 {lab=VDDA_SW}
-C {lab_pin.sym} 1860 2520 0 1 {name=l213 lab=VDDA_SW}
+N 1860 2540 1860 2520 {lab=VDDA}
+C {lab_pin.sym} 1860 2520 0 1 {name=l213 lab=VDDA}
 N 1860 2600 1860 2640 {lab=ZC}
 C {lab_pin.sym} 1860 2640 0 1 {name=l214 lab=ZC}
-N 1860 2570 1866 2570 {lab=VDDA_SW}
-N 1866 2570 1866 2610 {lab=VDDA_SW}
-C {lab_pin.sym} 1866 2610 0 1 {name=l215 lab=VDDA_SW}
+N 1860 2570 1866 2570 {lab=VDDA}
+N 1866 2570 1866 2610 {lab=VDDA}
+C {lab_pin.sym} 1866 2610 0 1 {name=l215 lab=VDDA}
 T {drives the sequencer's gate and
 its wire} 1950 2550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 2570 0 0 {name=MOCN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -588,9 +584,9 @@ N 4120 80 4120 60 {lab=Y}
 C {lab_pin.sym} 4120 60 0 1 {name=l225 lab=Y}
 N 4120 140 4120 180 {lab=YL}
 C {lab_pin.sym} 4120 180 0 1 {name=l226 lab=YL}
-N 4120 110 4126 110 {lab=VDDA_SW}
-N 4126 110 4126 150 {lab=VDDA_SW}
-C {lab_pin.sym} 4126 150 0 1 {name=l227 lab=VDDA_SW}
+N 4120 110 4126 110 {lab=VDDA}
+N 4126 110 4126 150 {lab=VDDA}
+C {lab_pin.sym} 4126 150 0 1 {name=l227 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 110 0 0 {name=MYKN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4500 110 0 0 {name=l228 lab=T}
 N 4540 80 4540 60 {lab=YL}
@@ -606,18 +602,18 @@ N 4960 80 4960 60 {lab=YQ}
 C {lab_pin.sym} 4960 60 0 1 {name=l233 lab=YQ}
 N 4960 140 4960 180 {lab=YL}
 C {lab_pin.sym} 4960 180 0 1 {name=l234 lab=YL}
-N 4960 110 4966 110 {lab=VDDA_SW}
-N 4966 110 4966 150 {lab=VDDA_SW}
-C {lab_pin.sym} 4966 150 0 1 {name=l235 lab=VDDA_SW}
+N 4960 110 4966 110 {lab=VDDA}
+N 4966 110 4966 150 {lab=VDDA}
+C {lab_pin.sym} 4966 150 0 1 {name=l235 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 290 0 0 {name=MYL1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 290 0 0 {name=l236 lab=YL}
-N 3700 260 3700 240 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 240 0 1 {name=l237 lab=VDDA_SW}
+N 3700 260 3700 240 {lab=VDDA}
+C {lab_pin.sym} 3700 240 0 1 {name=l237 lab=VDDA}
 N 3700 320 3700 360 {lab=YLN}
 C {lab_pin.sym} 3700 360 0 1 {name=l238 lab=YLN}
-N 3700 290 3706 290 {lab=VDDA_SW}
-N 3706 290 3706 330 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 330 0 1 {name=l239 lab=VDDA_SW}
+N 3700 290 3706 290 {lab=VDDA}
+N 3706 290 3706 330 {lab=VDDA}
+C {lab_pin.sym} 3706 330 0 1 {name=l239 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 290 0 0 {name=MYL1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4080 290 0 0 {name=l240 lab=YL}
 N 4120 260 4120 240 {lab=YLN}
@@ -629,13 +625,13 @@ N 4126 290 4126 330 {lab=VSS}
 C {lab_pin.sym} 4126 330 0 1 {name=l243 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4520 290 0 0 {name=MYL2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4500 290 0 0 {name=l244 lab=YLN}
-N 4540 260 4540 240 {lab=VDDA_SW}
-C {lab_pin.sym} 4540 240 0 1 {name=l245 lab=VDDA_SW}
+N 4540 260 4540 240 {lab=VDDA}
+C {lab_pin.sym} 4540 240 0 1 {name=l245 lab=VDDA}
 N 4540 320 4540 360 {lab=YQ}
 C {lab_pin.sym} 4540 360 0 1 {name=l246 lab=YQ}
-N 4540 290 4546 290 {lab=VDDA_SW}
-N 4546 290 4546 330 {lab=VDDA_SW}
-C {lab_pin.sym} 4546 330 0 1 {name=l247 lab=VDDA_SW}
+N 4540 290 4546 290 {lab=VDDA}
+N 4546 290 4546 330 {lab=VDDA}
+C {lab_pin.sym} 4546 330 0 1 {name=l247 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4940 290 0 0 {name=MYL2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 290 0 0 {name=l248 lab=YLN}
 N 4960 260 4960 240 {lab=YQ}
@@ -647,13 +643,13 @@ N 4966 290 4966 330 {lab=VSS}
 C {lab_pin.sym} 4966 330 0 1 {name=l251 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 470 0 0 {name=MSIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 470 0 0 {name=l252 lab=S}
-N 3700 440 3700 420 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 420 0 1 {name=l253 lab=VDDA_SW}
+N 3700 440 3700 420 {lab=VDDA}
+C {lab_pin.sym} 3700 420 0 1 {name=l253 lab=VDDA}
 N 3700 500 3700 540 {lab=SN}
 C {lab_pin.sym} 3700 540 0 1 {name=l254 lab=SN}
-N 3700 470 3706 470 {lab=VDDA_SW}
-N 3706 470 3706 510 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 510 0 1 {name=l255 lab=VDDA_SW}
+N 3700 470 3706 470 {lab=VDDA}
+N 3706 470 3706 510 {lab=VDDA}
+C {lab_pin.sym} 3706 510 0 1 {name=l255 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 470 0 0 {name=MSIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4080 470 0 0 {name=l256 lab=S}
 N 4120 440 4120 420 {lab=SN}
@@ -672,16 +668,16 @@ C {lab_pin.sym} 4540 540 0 1 {name=l262 lab=BN}
 N 4540 470 4546 470 {lab=VDDA}
 N 4546 470 4546 510 {lab=VDDA}
 C {lab_pin.sym} 4546 510 0 1 {name=l263 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4940 470 0 0 {name=MBIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4940 470 0 0 {name=MBIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 470 0 0 {name=l264 lab=B}
 N 4960 440 4960 420 {lab=BN}
 C {lab_pin.sym} 4960 420 0 1 {name=l265 lab=BN}
-N 4960 500 4960 540 {lab=BNS}
-C {lab_pin.sym} 4960 540 0 1 {name=l266 lab=BNS}
+N 4960 500 4960 540 {lab=VSS}
+C {lab_pin.sym} 4960 540 0 1 {name=l266 lab=VSS}
 N 4960 470 4966 470 {lab=VSS}
 N 4966 470 4966 510 {lab=VSS}
 C {lab_pin.sym} 4966 510 0 1 {name=l267 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3680 650 0 0 {name=MPIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3680 650 0 0 {name=MPIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 650 0 0 {name=l268 lab=P}
 N 3700 620 3700 600 {lab=VDDA}
 C {lab_pin.sym} 3700 600 0 1 {name=l269 lab=VDDA}
@@ -690,24 +686,24 @@ C {lab_pin.sym} 3700 720 0 1 {name=l270 lab=PN}
 N 3700 650 3706 650 {lab=VDDA}
 N 3706 650 3706 690 {lab=VDDA}
 C {lab_pin.sym} 3706 690 0 1 {name=l271 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4100 650 0 0 {name=MPIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 650 0 0 {name=MPIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4080 650 0 0 {name=l272 lab=P}
 N 4120 620 4120 600 {lab=PN}
 C {lab_pin.sym} 4120 600 0 1 {name=l273 lab=PN}
-N 4120 680 4120 720 {lab=PNS}
-C {lab_pin.sym} 4120 720 0 1 {name=l274 lab=PNS}
+N 4120 680 4120 720 {lab=VSS}
+C {lab_pin.sym} 4120 720 0 1 {name=l274 lab=VSS}
 N 4120 650 4126 650 {lab=VSS}
 N 4126 650 4126 690 {lab=VSS}
 C {lab_pin.sym} 4126 690 0 1 {name=l275 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4520 650 0 0 {name=MRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4500 650 0 0 {name=l276 lab=RST}
-N 4540 620 4540 600 {lab=VDDA_SW}
-C {lab_pin.sym} 4540 600 0 1 {name=l277 lab=VDDA_SW}
+N 4540 620 4540 600 {lab=VDDA}
+C {lab_pin.sym} 4540 600 0 1 {name=l277 lab=VDDA}
 N 4540 680 4540 720 {lab=RSTN}
 C {lab_pin.sym} 4540 720 0 1 {name=l278 lab=RSTN}
-N 4540 650 4546 650 {lab=VDDA_SW}
-N 4546 650 4546 690 {lab=VDDA_SW}
-C {lab_pin.sym} 4546 690 0 1 {name=l279 lab=VDDA_SW}
+N 4540 650 4546 650 {lab=VDDA}
+N 4546 650 4546 690 {lab=VDDA}
+C {lab_pin.sym} 4546 690 0 1 {name=l279 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4940 650 0 0 {name=MRIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 650 0 0 {name=l280 lab=RST}
 N 4960 620 4960 600 {lab=RSTN}
@@ -719,23 +715,23 @@ N 4966 650 4966 690 {lab=VSS}
 C {lab_pin.sym} 4966 690 0 1 {name=l283 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 830 0 0 {name=MYA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 830 0 0 {name=l284 lab=T}
-N 3700 800 3700 780 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 780 0 1 {name=l285 lab=VDDA_SW}
+N 3700 800 3700 780 {lab=VDDA}
+C {lab_pin.sym} 3700 780 0 1 {name=l285 lab=VDDA}
 N 3700 860 3700 900 {lab=TYN}
 C {lab_pin.sym} 3700 900 0 1 {name=l286 lab=TYN}
-N 3700 830 3706 830 {lab=VDDA_SW}
-N 3706 830 3706 870 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 870 0 1 {name=l287 lab=VDDA_SW}
+N 3700 830 3706 830 {lab=VDDA}
+N 3706 830 3706 870 {lab=VDDA}
+C {lab_pin.sym} 3706 870 0 1 {name=l287 lab=VDDA}
 T {NAND(T, Y) holds Cy at VSS} 3790 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 830 0 0 {name=MYA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4080 830 0 0 {name=l288 lab=YQ}
-N 4120 800 4120 780 {lab=VDDA_SW}
-C {lab_pin.sym} 4120 780 0 1 {name=l289 lab=VDDA_SW}
+N 4120 800 4120 780 {lab=VDDA}
+C {lab_pin.sym} 4120 780 0 1 {name=l289 lab=VDDA}
 N 4120 860 4120 900 {lab=TYN}
 C {lab_pin.sym} 4120 900 0 1 {name=l290 lab=TYN}
-N 4120 830 4126 830 {lab=VDDA_SW}
-N 4126 830 4126 870 {lab=VDDA_SW}
-C {lab_pin.sym} 4126 870 0 1 {name=l291 lab=VDDA_SW}
+N 4120 830 4126 830 {lab=VDDA}
+N 4126 830 4126 870 {lab=VDDA}
+C {lab_pin.sym} 4126 870 0 1 {name=l291 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 830 0 0 {name=MYA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4500 830 0 0 {name=l292 lab=T}
 N 4540 800 4540 780 {lab=TYN}
@@ -756,13 +752,13 @@ N 4966 830 4966 870 {lab=VSS}
 C {lab_pin.sym} 4966 870 0 1 {name=l299 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 1010 0 0 {name=MYIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 1010 0 0 {name=l300 lab=TYN}
-N 3700 980 3700 960 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 960 0 1 {name=l301 lab=VDDA_SW}
+N 3700 980 3700 960 {lab=VDDA}
+C {lab_pin.sym} 3700 960 0 1 {name=l301 lab=VDDA}
 N 3700 1040 3700 1080 {lab=TY}
 C {lab_pin.sym} 3700 1080 0 1 {name=l302 lab=TY}
-N 3700 1010 3706 1010 {lab=VDDA_SW}
-N 3706 1010 3706 1050 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 1050 0 1 {name=l303 lab=VDDA_SW}
+N 3700 1010 3706 1010 {lab=VDDA}
+N 3706 1010 3706 1050 {lab=VDDA}
+C {lab_pin.sym} 3706 1050 0 1 {name=l303 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 1010 0 0 {name=MYIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4080 1010 0 0 {name=l304 lab=TYN}
 N 4120 980 4120 960 {lab=TY}
@@ -774,13 +770,13 @@ N 4126 1010 4126 1050 {lab=VSS}
 C {lab_pin.sym} 4126 1050 0 1 {name=l307 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4520 1010 0 0 {name=MCD1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4500 1010 0 0 {name=l308 lab=C}
-N 4540 980 4540 960 {lab=VDDA_SW}
-C {lab_pin.sym} 4540 960 0 1 {name=l309 lab=VDDA_SW}
+N 4540 980 4540 960 {lab=VDDA}
+C {lab_pin.sym} 4540 960 0 1 {name=l309 lab=VDDA}
 N 4540 1040 4540 1080 {lab=CN}
 C {lab_pin.sym} 4540 1080 0 1 {name=l310 lab=CN}
-N 4540 1010 4546 1010 {lab=VDDA_SW}
-N 4546 1010 4546 1050 {lab=VDDA_SW}
-C {lab_pin.sym} 4546 1050 0 1 {name=l311 lab=VDDA_SW}
+N 4540 1010 4546 1010 {lab=VDDA}
+N 4546 1010 4546 1050 {lab=VDDA}
+C {lab_pin.sym} 4546 1050 0 1 {name=l311 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4940 1010 0 0 {name=MCD1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 1010 0 0 {name=l312 lab=C}
 N 4960 980 4960 960 {lab=CN}
@@ -793,13 +789,13 @@ C {lab_pin.sym} 4966 1050 0 1 {name=l315 lab=VSS}
 T {EARLY-THRESHOLD STEP} 3620 1250 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 1360 0 0 {name=MSL1A l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 1360 0 0 {name=l316 lab=CN}
-N 3700 1330 3700 1310 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 1310 0 1 {name=l317 lab=VDDA_SW}
+N 3700 1330 3700 1310 {lab=VDDA}
+C {lab_pin.sym} 3700 1310 0 1 {name=l317 lab=VDDA}
 N 3700 1390 3700 1430 {lab=SQ}
 C {lab_pin.sym} 3700 1430 0 1 {name=l318 lab=SQ}
-N 3700 1360 3706 1360 {lab=VDDA_SW}
-N 3706 1360 3706 1400 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 1400 0 1 {name=l319 lab=VDDA_SW}
+N 3700 1360 3706 1360 {lab=VDDA}
+N 3706 1360 3706 1400 {lab=VDDA}
+C {lab_pin.sym} 3706 1400 0 1 {name=l319 lab=VDDA}
 T {the step stays on from T's rise to
 C's fall, so ZC releases after the
 preset only above the early
@@ -807,13 +803,13 @@ threshold; this latch remembers
 that C has been high} 3790 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 1360 0 0 {name=MSL1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4080 1360 0 0 {name=l320 lab=SQN}
-N 4120 1330 4120 1310 {lab=VDDA_SW}
-C {lab_pin.sym} 4120 1310 0 1 {name=l321 lab=VDDA_SW}
+N 4120 1330 4120 1310 {lab=VDDA}
+C {lab_pin.sym} 4120 1310 0 1 {name=l321 lab=VDDA}
 N 4120 1390 4120 1430 {lab=SQ}
 C {lab_pin.sym} 4120 1430 0 1 {name=l322 lab=SQ}
-N 4120 1360 4126 1360 {lab=VDDA_SW}
-N 4126 1360 4126 1400 {lab=VDDA_SW}
-C {lab_pin.sym} 4126 1400 0 1 {name=l323 lab=VDDA_SW}
+N 4120 1360 4126 1360 {lab=VDDA}
+N 4126 1360 4126 1400 {lab=VDDA}
+C {lab_pin.sym} 4126 1400 0 1 {name=l323 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 1360 0 0 {name=MSL1C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4500 1360 0 0 {name=l324 lab=CN}
 N 4540 1330 4540 1310 {lab=SQ}
@@ -834,22 +830,22 @@ N 4966 1360 4966 1400 {lab=VSS}
 C {lab_pin.sym} 4966 1400 0 1 {name=l331 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 1540 0 0 {name=MSL2A l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 1540 0 0 {name=l332 lab=T}
-N 3700 1510 3700 1490 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 1490 0 1 {name=l333 lab=VDDA_SW}
+N 3700 1510 3700 1490 {lab=VDDA}
+C {lab_pin.sym} 3700 1490 0 1 {name=l333 lab=VDDA}
 N 3700 1570 3700 1610 {lab=SQN}
 C {lab_pin.sym} 3700 1610 0 1 {name=l334 lab=SQN}
-N 3700 1540 3706 1540 {lab=VDDA_SW}
-N 3706 1540 3706 1580 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 1580 0 1 {name=l335 lab=VDDA_SW}
+N 3700 1540 3706 1540 {lab=VDDA}
+N 3706 1540 3706 1580 {lab=VDDA}
+C {lab_pin.sym} 3706 1580 0 1 {name=l335 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 1540 0 0 {name=MSL2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4080 1540 0 0 {name=l336 lab=SQ}
-N 4120 1510 4120 1490 {lab=VDDA_SW}
-C {lab_pin.sym} 4120 1490 0 1 {name=l337 lab=VDDA_SW}
+N 4120 1510 4120 1490 {lab=VDDA}
+C {lab_pin.sym} 4120 1490 0 1 {name=l337 lab=VDDA}
 N 4120 1570 4120 1610 {lab=SQN}
 C {lab_pin.sym} 4120 1610 0 1 {name=l338 lab=SQN}
-N 4120 1540 4126 1540 {lab=VDDA_SW}
-N 4126 1540 4126 1580 {lab=VDDA_SW}
-C {lab_pin.sym} 4126 1580 0 1 {name=l339 lab=VDDA_SW}
+N 4120 1540 4126 1540 {lab=VDDA}
+N 4126 1540 4126 1580 {lab=VDDA}
+C {lab_pin.sym} 4126 1580 0 1 {name=l339 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 1540 0 0 {name=MSL2C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4500 1540 0 0 {name=l340 lab=T}
 N 4540 1510 4540 1490 {lab=SQN}
@@ -870,23 +866,23 @@ N 4966 1540 4966 1580 {lab=VSS}
 C {lab_pin.sym} 4966 1580 0 1 {name=l347 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 1720 0 0 {name=MSL3A l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 1720 0 0 {name=l348 lab=SQ}
-N 3700 1690 3700 1670 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 1670 0 1 {name=l349 lab=VDDA_SW}
+N 3700 1690 3700 1670 {lab=VDDA}
+C {lab_pin.sym} 3700 1670 0 1 {name=l349 lab=VDDA}
 N 3700 1750 3700 1790 {lab=SM}
 C {lab_pin.sym} 3700 1790 0 1 {name=l350 lab=SM}
-N 3700 1720 3706 1720 {lab=VDDA_SW}
-N 3706 1720 3706 1760 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 1760 0 1 {name=l351 lab=VDDA_SW}
+N 3700 1720 3706 1720 {lab=VDDA}
+N 3706 1720 3706 1760 {lab=VDDA}
+C {lab_pin.sym} 3706 1760 0 1 {name=l351 lab=VDDA}
 T {low once C has fallen} 3790 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 1720 0 0 {name=MSL3B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4080 1720 0 0 {name=l352 lab=CN}
-N 4120 1690 4120 1670 {lab=VDDA_SW}
-C {lab_pin.sym} 4120 1670 0 1 {name=l353 lab=VDDA_SW}
+N 4120 1690 4120 1670 {lab=VDDA}
+C {lab_pin.sym} 4120 1670 0 1 {name=l353 lab=VDDA}
 N 4120 1750 4120 1790 {lab=SM}
 C {lab_pin.sym} 4120 1790 0 1 {name=l354 lab=SM}
-N 4120 1720 4126 1720 {lab=VDDA_SW}
-N 4126 1720 4126 1760 {lab=VDDA_SW}
-C {lab_pin.sym} 4126 1760 0 1 {name=l355 lab=VDDA_SW}
+N 4120 1720 4126 1720 {lab=VDDA}
+N 4126 1720 4126 1760 {lab=VDDA}
+C {lab_pin.sym} 4126 1760 0 1 {name=l355 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 1720 0 0 {name=MSL3C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4500 1720 0 0 {name=l356 lab=SQ}
 N 4540 1690 4540 1670 {lab=SM}
@@ -907,22 +903,22 @@ N 4966 1720 4966 1760 {lab=VSS}
 C {lab_pin.sym} 4966 1760 0 1 {name=l363 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 1900 0 0 {name=MSL4A l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 1900 0 0 {name=l364 lab=T}
-N 3700 1870 3700 1850 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 1850 0 1 {name=l365 lab=VDDA_SW}
+N 3700 1870 3700 1850 {lab=VDDA}
+C {lab_pin.sym} 3700 1850 0 1 {name=l365 lab=VDDA}
 N 3700 1930 3700 1970 {lab=STN}
 C {lab_pin.sym} 3700 1970 0 1 {name=l366 lab=STN}
-N 3700 1900 3706 1900 {lab=VDDA_SW}
-N 3706 1900 3706 1940 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 1940 0 1 {name=l367 lab=VDDA_SW}
+N 3700 1900 3706 1900 {lab=VDDA}
+N 3706 1900 3706 1940 {lab=VDDA}
+C {lab_pin.sym} 3706 1940 0 1 {name=l367 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 1900 0 0 {name=MSL4B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4080 1900 0 0 {name=l368 lab=SM}
-N 4120 1870 4120 1850 {lab=VDDA_SW}
-C {lab_pin.sym} 4120 1850 0 1 {name=l369 lab=VDDA_SW}
+N 4120 1870 4120 1850 {lab=VDDA}
+C {lab_pin.sym} 4120 1850 0 1 {name=l369 lab=VDDA}
 N 4120 1930 4120 1970 {lab=STN}
 C {lab_pin.sym} 4120 1970 0 1 {name=l370 lab=STN}
-N 4120 1900 4126 1900 {lab=VDDA_SW}
-N 4126 1900 4126 1940 {lab=VDDA_SW}
-C {lab_pin.sym} 4126 1940 0 1 {name=l371 lab=VDDA_SW}
+N 4120 1900 4126 1900 {lab=VDDA}
+N 4126 1900 4126 1940 {lab=VDDA}
+C {lab_pin.sym} 4126 1940 0 1 {name=l371 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 1900 0 0 {name=MSL4C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4500 1900 0 0 {name=l372 lab=T}
 N 4540 1870 4540 1850 {lab=STN}
@@ -943,13 +939,13 @@ N 4966 1900 4966 1940 {lab=VSS}
 C {lab_pin.sym} 4966 1940 0 1 {name=l379 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 2080 0 0 {name=MSL5P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3660 2080 0 0 {name=l380 lab=STN}
-N 3700 2050 3700 2030 {lab=VDDA_SW}
-C {lab_pin.sym} 3700 2030 0 1 {name=l381 lab=VDDA_SW}
+N 3700 2050 3700 2030 {lab=VDDA}
+C {lab_pin.sym} 3700 2030 0 1 {name=l381 lab=VDDA}
 N 3700 2110 3700 2150 {lab=ST}
 C {lab_pin.sym} 3700 2150 0 1 {name=l382 lab=ST}
-N 3700 2080 3706 2080 {lab=VDDA_SW}
-N 3706 2080 3706 2120 {lab=VDDA_SW}
-C {lab_pin.sym} 3706 2120 0 1 {name=l383 lab=VDDA_SW}
+N 3700 2080 3706 2080 {lab=VDDA}
+N 3706 2080 3706 2120 {lab=VDDA}
+C {lab_pin.sym} 3706 2120 0 1 {name=l383 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 2080 0 0 {name=MSL5N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4080 2080 0 0 {name=l384 lab=STN}
 N 4120 2050 4120 2030 {lab=ST}
@@ -980,105 +976,3 @@ C {lab_pin.sym} 4960 2150 0 1 {name=l394 lab=VSS}
 N 4960 2080 4966 2080 {lab=VSS}
 N 4966 2080 4966 2120 {lab=VSS}
 C {lab_pin.sym} 4966 2120 0 1 {name=l395 lab=VSS}
-T {POWER-DOWN CLAMPS} 5440 0 0 0 0.4 0.4 {}
-T {Local logic runs from VDDA_SW. The drivers of TN, BN and PN stay on VDDA,
-so the PMOS switches stay off while T, B and P are held low. RSTN may
-follow the dead rail, because RST is high in power-down and its switch
-pair is on anyway.} 5440 2400 0 0 0.2 0.2 {}
-T {two in series: under 0.12 nA at ff
-while TI holds its auto-zero level} 5540 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 110 0 0 {name=MCLTI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5480 110 0 0 {name=lcMCLTI_g lab=PD}
-N 5520 80 5520 60 {lab=TI}
-C {lab_pin.sym} 5520 60 0 1 {name=lcMCLTI_d lab=TI}
-N 5520 140 5520 180 {lab=TIC}
-C {lab_pin.sym} 5520 180 0 1 {name=lcMCLTI_s lab=TIC}
-N 5520 110 5526 110 {lab=VSS}
-N 5526 110 5526 150 {lab=VSS}
-C {lab_pin.sym} 5526 150 0 1 {name=lcMCLTI_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5920 110 0 0 {name=MCLTIS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5900 110 0 0 {name=lcMCLTIS_g lab=PD}
-N 5940 80 5940 60 {lab=TIC}
-C {lab_pin.sym} 5940 60 0 1 {name=lcMCLTIS_d lab=TIC}
-N 5940 140 5940 180 {lab=VSS}
-C {lab_pin.sym} 5940 180 0 1 {name=lcMCLTIS_s lab=VSS}
-N 5940 110 5946 110 {lab=VSS}
-N 5946 110 5946 150 {lab=VSS}
-C {lab_pin.sym} 5946 150 0 1 {name=lcMCLTIS_b lab=VSS}
-T {holds a dead node at VSS} 5540 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 400 0 0 {name=MCLT2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5480 400 0 0 {name=lcMCLT2_g lab=PD}
-N 5520 370 5520 350 {lab=T2}
-C {lab_pin.sym} 5520 350 0 1 {name=lcMCLT2_d lab=T2}
-N 5520 430 5520 470 {lab=VSS}
-C {lab_pin.sym} 5520 470 0 1 {name=lcMCLT2_s lab=VSS}
-N 5520 400 5526 400 {lab=VSS}
-N 5526 400 5526 440 {lab=VSS}
-C {lab_pin.sym} 5526 440 0 1 {name=lcMCLT2_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5920 580 0 0 {name=MCLTY l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5900 580 0 0 {name=lcMCLTY_g lab=PD}
-N 5940 550 5940 530 {lab=TY}
-C {lab_pin.sym} 5940 530 0 1 {name=lcMCLTY_d lab=TY}
-N 5940 610 5940 650 {lab=VSS}
-C {lab_pin.sym} 5940 650 0 1 {name=lcMCLTY_s lab=VSS}
-N 5940 580 5946 580 {lab=VSS}
-N 5946 580 5946 620 {lab=VSS}
-C {lab_pin.sym} 5946 620 0 1 {name=lcMCLTY_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 760 0 0 {name=MCLTYN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5480 760 0 0 {name=lcMCLTYN_g lab=PD}
-N 5520 730 5520 710 {lab=TYN}
-C {lab_pin.sym} 5520 710 0 1 {name=lcMCLTYN_d lab=TYN}
-N 5520 790 5520 830 {lab=VSS}
-C {lab_pin.sym} 5520 830 0 1 {name=lcMCLTYN_s lab=VSS}
-N 5520 760 5526 760 {lab=VSS}
-N 5526 760 5526 800 {lab=VSS}
-C {lab_pin.sym} 5526 800 0 1 {name=lcMCLTYN_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5920 760 0 0 {name=MCLST l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5900 760 0 0 {name=lcMCLST_g lab=PD}
-N 5940 730 5940 710 {lab=ST}
-C {lab_pin.sym} 5940 710 0 1 {name=lcMCLST_d lab=ST}
-N 5940 790 5940 830 {lab=VSS}
-C {lab_pin.sym} 5940 830 0 1 {name=lcMCLST_s lab=VSS}
-N 5940 760 5946 760 {lab=VSS}
-N 5946 760 5946 800 {lab=VSS}
-C {lab_pin.sym} 5946 800 0 1 {name=lcMCLST_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 940 0 0 {name=MCLSTN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5480 940 0 0 {name=lcMCLSTN_g lab=PD}
-N 5520 910 5520 890 {lab=STN}
-C {lab_pin.sym} 5520 890 0 1 {name=lcMCLSTN_d lab=STN}
-N 5520 970 5520 1010 {lab=VSS}
-C {lab_pin.sym} 5520 1010 0 1 {name=lcMCLSTN_s lab=VSS}
-N 5520 940 5526 940 {lab=VSS}
-N 5526 940 5526 980 {lab=VSS}
-C {lab_pin.sym} 5526 980 0 1 {name=lcMCLSTN_b lab=VSS}
-T {VDDA DRIVER FEET} 6280 0 0 0 0.4 0.4 {}
-T {PN drives the wider preset gate.
-Two devices in series leak half
-as much as one of the same drive} 6380 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6340 110 0 0 {name=MPINS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6320 110 0 0 {name=lcMPINS_g lab=P}
-N 6360 80 6360 60 {lab=PNS}
-C {lab_pin.sym} 6360 60 0 1 {name=lcMPINS_d lab=PNS}
-N 6360 140 6360 180 {lab=VSS}
-C {lab_pin.sym} 6360 180 0 1 {name=lcMPINS_s lab=VSS}
-N 6360 110 6366 110 {lab=VSS}
-N 6366 110 6366 150 {lab=VSS}
-C {lab_pin.sym} 6366 150 0 1 {name=lcMPINS_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6340 400 0 0 {name=MTINS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6320 400 0 0 {name=lcMTINS_g lab=T}
-N 6360 370 6360 350 {lab=TNS}
-C {lab_pin.sym} 6360 350 0 1 {name=lcMTINS_d lab=TNS}
-N 6360 430 6360 470 {lab=VSS}
-C {lab_pin.sym} 6360 470 0 1 {name=lcMTINS_s lab=VSS}
-N 6360 400 6366 400 {lab=VSS}
-N 6366 400 6366 440 {lab=VSS}
-C {lab_pin.sym} 6366 440 0 1 {name=lcMTINS_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6340 580 0 0 {name=MBINS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6320 580 0 0 {name=lcMBINS_g lab=B}
-N 6360 550 6360 530 {lab=BNS}
-C {lab_pin.sym} 6360 530 0 1 {name=lcMBINS_d lab=BNS}
-N 6360 610 6360 650 {lab=VSS}
-C {lab_pin.sym} 6360 650 0 1 {name=lcMBINS_s lab=VSS}
-N 6360 580 6366 580 {lab=VSS}
-N 6366 580 6366 620 {lab=VSS}
-C {lab_pin.sym} 6366 620 0 1 {name=lcMBINS_b lab=VSS}

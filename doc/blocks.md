@@ -1,6 +1,6 @@
 # RADZIC block interfaces
 
-The modulator is built from six xschem leaf cells (int1, int2, cmp, bias, dly, rail) and one SPICE level of standard cells (seq). The levels above them (modulator, radzic) are SPICE and hold no devices of their own. Every logic signal between the analog blocks is active high and swings between VSS and VDDA. Every block makes the complements it needs itself.
+The modulator is built from five xschem leaf cells (int1, int2, cmp, bias, dly) and one SPICE level of standard cells (seq). The levels above them (modulator, radzic) are SPICE and hold no devices of their own. Every logic signal between the analog blocks is active high and swings between VSS and VDDA. Every block makes the complements it needs itself.
 
 ## Bias distribution
 
@@ -23,11 +23,9 @@ The unit current comes from a constant-gm reference, so it is about 0.6 of typic
 | bias | VDDA VSS PD NB PB NCAS VS1 VS2 VR1 VR2 |
 | dly | VDDA VSS NB PB IN OUT |
 | cmp | VDDA VSS INP INN LAT RST Y VALID |
-| int1 | VDDA VDDA_SW VSS VIN VREF VS VR NB PB NCAS RST PD Y S B T P C F VO ZC |
-| int2 | VDDA VDDA_SW VSS VIN VREF VS VR VO1 VR1 NB PB NCAS RST PD Y S B T P C F VO ZC |
-| rail | VDDA VSS PD VDDA_SW S1 B1 T1 P1 C1 F1 S2 B2 T2 P2 C2 F2 LAT CYC Y VALID |
+| int1 | VDDA VSS VIN VREF VS VR NB PB NCAS RST Y S B T P C F VO ZC |
+| int2 | VDDA VSS VIN VREF VS VR VO1 VR1 NB PB NCAS RST Y S B T P C F VO ZC |
 
-- rail: a 20 um, L = 0.5 um PMOS header from VDDA to VDDA_SW, off while PD is high, with a pull-down that empties the rail in power-down, 8.6 pF of decoupling, and one NMOS clamp to VSS on each sequencer and comparator output. The sequencer, the delay cells, the comparator and the local logic of int1 and int2 run from VDDA_SW. The detectors' PB-biased stages and the drivers of the PMOS switch gates stay on VDDA, and in power-down PD clamps the threshold-stage inputs, the replica node T2 and the Cy and step switch gates (doc/notes/rail-powerdown.md).
 - bias: each Vs and Vr buffer closes its loop through a 25 Ohm sense link (RFB_S1, RFB_S2, RFB_R1, RFB_R2), where the stability bench opens it.
 - dly: OUT rises a delay td after IN rises and falls within about 1 ns of IN falling. td is about 10 ns at tt (14.7 ns at ss, 8.2 ns at ff) and follows the unit current. The cell is a ramp and a chain of inverters with no positive feedback, so a ramp that crosses the threshold inside one long time step leaves no latch for the solver (doc/notes/conv-newton-nan.md).
 - cmp: a StrongARM latch with INP on Vo2 and INN on VR2, clocked by LAT high. An SR latch of NAND gates holds Y. VALID is high once the latch has decided and low while LAT is low. RST high sets Y = 1 (y = +1).
