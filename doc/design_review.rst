@@ -107,6 +107,11 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
      - serious
      - Recovery of two delay cells after every coarse trip. The own row ``int1_fine_start_high`` now bounds the fine start at 4.5 mV at ss. It is missed (12.6 mV), so the ss fine phase takes up to 352 ns.
      - ``int1_block`` at ss; ``cycle_slow``. Both pending.
+   * - DR-15
+     - With the logic gates of int1 and int2 on a switched VDDA, the PMOS switch gates fall to 0 V in power-down, and MPRE and MRSP join VDDA to VR1, which power-down pulls to VSS (466 uA at ff).
+     - serious
+     - Not built. A switched rail with the PMOS switch drivers kept on VDDA and a long-channel MPRE met the sleep row on its own branch, but on the merged state every conversion stopped, so it was taken out again (doc/notes/rail-merge-conv-stops.md).
+     - ``sleep`` at ff, VDDA printed apart. Pending.
    * - DR-16
      - PD came from the controller's core, which is off in power-down, so a dead core released the bias and the detectors (about 31 uA at tt).
      - serious

@@ -23,7 +23,7 @@ RADZIC is a self-timed, second-order incremental delta-sigma ADC hard macro on I
       VDDA                                             VDDD   DOUT[16:0] DONE BUSY OVR
 ```
 
-The analog leaf cells (int1, int2, cmp, bias, dly) are xschem schematics in `cells/`, the source of their netlists. The sequencer and the levels above are SPICE in `spice/`. The controller is SystemVerilog in `rtl/` and runs in ngspice through d_cosim with Verilator. doc/blocks.md gives the interfaces, doc/design_review.rst the review cases and their fixes, and doc/notes/ every design failure met so far with its cause and fix.
+The analog leaf cells (int1, int2, cmp, bias, dly) are xschem schematics in `cells/`, the source of their netlists. The sequencer and the levels above are SPICE in `spice/`. The controller is SystemVerilog in `rtl/` and runs in ngspice through d_cosim with Verilator. Its core runs from a switched VDDD rail behind a PMOS header, and an always-on island (`spice/island.sp`) wakes it on START, holds it in reset until its rail is up and keeps PD and RST_INT high while it is off. START and DONE form a four-phase handshake. doc/blocks.md gives the interfaces, doc/design_review.rst the review cases and their fixes, and doc/notes/ every design failure met so far with its cause and fix.
 
 ## Results
 
@@ -61,22 +61,23 @@ The int1 block bench drives int1 through eight transfers from standard-cell latc
 
 The conversion decks (conv, conv_back2back, conv_range) include `benches/step_probes.inc`: bench elements that read the detectors' inputs, their last analog stage and the delay cells' ramps, load no node of the macro, and make the simulator's step control shorten its steps in proportion to the distance from each crossing. Without them a long time step on a ramp could hold a whole switching cascade up to a latch, Newton went to NaN in the kit's OSDI models, and no run got past a few cycles. With them, and with a delay cell that no longer feeds its threshold stage back into its ramp, whole conversions run (doc/notes/conv-newton-nan.md has each stop and each variant tried).
 
-| Conversion, 128 cycles, this session | Code | Ideal code | Error | Mean cycle | CPU |
-|---|---|---|---|---|---|
-| tt, x = -0.8 | -26428 | -26214 | -0.33% of FS | 428.5 ns | 4204 s |
-| tt, x = 0 | -318 | 0 | -0.49% of FS | 416.8 ns | 4164 s |
-| tt, x = +0.8 | 25889 | 26214 | -0.50% of FS | 410.0 ns | 4022 s |
-| ff, x = +0.8 | 25802 | 26214 | -0.63% of FS | 228.8 ns | 3612 s |
-| ss, x = +0.8 | +36045, OVR | 26214 | the watchdog ended the run at 41.8 us: a cycle stalled | | 1906 s to the stop |
-
-Runs: `signoff sim signoff/radzic.toml conv --corner tt --samples 0`, and `--corner ss` and `--corner ff` with `--samples 0 --at xin=0.8`, five runs side by side with up to four other simulations on this machine's eight cores, so the CPU times include some sharing of the machine. The errors at tt are mostly an offset of about -0.45% of FS (-2.7 mV at the input), which the int1 block bench's charge error (-1.4 mV) and fine overshoot (0.45 to 0.53 mV at X, every transfer) account for in part. The stall at ss is open (doc/notes/conv-ss-stall.md).
+| Conversion, 128 cycles | Commit | Code | Ideal code | Error | Mean cycle | CPU |
+|---|---|---|---|---|---|---|
+| tt, x = -0.8 | 4701988 | -26428 | -26214 | -0.33% of FS | 428.5 ns | 4204 s |
+| tt, x = 0 | 4701988 | -318 | 0 | -0.49% of FS | 416.8 ns | 4164 s |
+| tt, x = +0.8 | 4701988 | 25889 | 26214 | -0.50% of FS | 410.0 ns | 4022 s |
+| tt, x = +0.8 | c4ca032 | 25898 | 26214 | -0.48% of FS | 429.7 ns | 5162 s |
+| ss, x = +0.8 | c4ca032 | 25889 | 26214 | -0.50% of FS | 696.7 ns | 5642 s |
+| ff, x = +0.8 | c4ca032 | 25764 | 26214 | -0.69% of FS | 235.3 ns | 5029 s |
+CONV_EXTRA
+Runs: the decks of `signoff sim signoff/radzic.toml conv --corner C --samples 0 --at xin=X`, run by hand with more nodes saved and no time limit. Commit 4701988 is the state of the session before. c4ca032 widened int2's Ci2 switch, after which the ss conversion no longer stalls (doc/notes/conv-ss-stall.md). CONV_EXTRA_TEXT The CPU times include sharing of the machine's eight cores with up to ten other simulations. The errors at tt are mostly an offset of about -0.45% of FS (-2.7 mV at the input), which the int1 block bench's charge error (-1.4 mV) and fine overshoot (0.45 to 0.53 mV at X, every transfer) account for in part.
 
 | Conversion cost | tt | ss | ff |
 |---|---|---|---|
 | budget for one 128-cycle conversion | 20 CPU min | 30 CPU min | 20 CPU min |
-| measured (runs above) | 67 to 70 CPU min (31 to 33 CPU s per cycle) | not run to its end | 60 CPU min |
+| measured (runs above) | 67 to 86 CPU min (31 to 40 CPU s per cycle) | 94 CPU min | 84 CPU min |
 
-The cost is three to four times the budget (doc/notes/conv-cost.md has the attempts). The conv rows run 14 conversions and conv_back2back a pair, so CI gives those benches 20 minutes each to stay under 90 minutes; their runs stop there, and conv_typical, conv_corners, cycle_slow and conv_back_to_back stay in `signoff/pending` with the figures above until a conversion fits the budget. The last `.ci/run` on a clean clone, with an empty HOME, took 61 minutes on eight cores and ended in SIGNOFF OPEN with 8 of 21 rows met and both planted faults caught.
+The cost is three to four times the budget. A profile (doc/notes/conv-cost.md) puts 92% of the CPU time in the evaluation of the 498 PSP devices of commit 4701988, about 1800 accepted and 800 rejected time points per cycle at 3.5 Newton iterations each, and a third of the points in the two handovers of each cycle, where about 30 gate transitions run in series. Five recorded attempts on the simulator's settings and on the device count moved the cost by 11% at the most. The controller's power-down island added 25 PSP devices (523 in all). The conv rows run 14 conversions and conv_back2back a pair, so CI gives those benches 20 minutes each to stay under 90 minutes; their runs stop there, and conv_typical, conv_corners, cycle_slow and conv_back_to_back stay in `signoff/pending` with the figures above until a conversion fits the budget. CI_LINE
 
 Every row that is not met, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`.
 
