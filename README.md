@@ -27,35 +27,37 @@ The analog leaf cells (int1, int2, cmp, bias, dly) are xschem schematics in `cel
 
 ## Results
 
-Every figure below comes from the schematic with the kit's devices, estimated wire loads and junction areas from the kit's device model. None comes from a layout, because nothing is drawn yet. The run that made each figure is named beside it, and a run with no corner runs at all three. The rows of the specification come from the last run of `.ci/run`, except the conversion rows, which come from the `signoff sim` runs of this session named beside them, because a conversion costs more than CI's bench limit (section Whole-macro runs).
+Every figure below comes from the schematic with the kit's devices, estimated wire loads and junction areas from the kit's device model. None comes from a layout, because nothing is drawn yet. The run that made each figure is named beside it, and a run with no corner runs at all three. The rows of the specification come from the last run of `.ci/run` (commit ddae703, on a clean clone), except the conversion rows, which come from whole conversions run by hand (section Whole-macro runs), because a conversion costs more than CI's bench limit.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| conv_typical, error at -0.8, 0 and +0.8 of FS | 1% of FS | -0.33%, -0.49%, -0.50% (met outside CI; each conversion took 67 to 70 CPU min, so CI's 20-minute bench limit leaves the row pending) | | | `signoff sim signoff/radzic.toml conv --corner tt --samples 0` |
-| conv_corners, error at +0.8 of FS (nominal devices, no mismatch yet) | 1% of FS | -0.50% | watchdog ended the run at 41.8 us with OVR: a cycle stalled (missed) | -0.63% | `signoff sim signoff/radzic.toml conv --corner ss --samples 0 --at xin=0.8` (and ff) |
-| conv_out_of_range, VIN = 0.20 V and 0.90 V | DONE, OVR and a clipped code | 0.20 V: DONE and OVR after 8 cycles, code -36045; 0.90 V: DONE and OVR after 12 cycles, code +36045 | | | `signoff sim signoff/radzic.toml conv_range --corner tt --samples 0` |
-| conv_back_to_back, x = +0.8 then -0.8 | 1% of FS | not run this session (two conversions, about 140 CPU min) | | | `signoff sim signoff/radzic.toml conv_back2back` |
-| cycle_slow, mean cycle over 128 cycles | 1000 ns at ss | 410 to 429 ns | not measured: the run stalled in cycle 57; its first 56 cycles averaged 660 ns | 229 ns | the conv runs above |
-| wake_time | 5 us | 2.37 us | 2.69 us | 2.17 us | `signoff sim signoff/radzic.toml wake` |
-| bias_startup | 2 us | 0.99 us | 1.32 us | 1.05 us | `signoff sim signoff/radzic.toml bias_start` |
-| sleep_current | 100 nA at ff | | | 7459 nA (missed; VDDA 367 nA, VDDD 7090 nA) | `signoff sim signoff/radzic.toml sleep --corner ff` |
+| conv_typical, error at -0.8, 0 and +0.8 of FS | 1% of FS | -0.31%, -0.49%, -0.48% (met outside CI; a conversion costs 67 to 88 CPU min, so CI's 20-minute bench limit leaves the row pending) | | | conv by hand, commits 7ff9d86, 4701988, c4ca032 |
+| conv_corners, error at +0.8 of FS (nominal devices, no mismatch yet) | 1% of FS | -0.48% | -0.50% | -0.69% | conv by hand, commit c4ca032 |
+| conv_out_of_range, VIN = 0.20 V and 0.90 V | DONE, OVR and a clipped code | 0.20 V: DONE and OVR at 10.1 us, code -36045; 0.90 V: DONE and OVR at 9.5 us, code +36045 | | | `signoff sim signoff/radzic.toml conv_range` |
+| conv_back_to_back, x = +0.8 then -0.8 | 1% of FS | not run (two conversions, about 170 CPU min) | | | `signoff sim signoff/radzic.toml conv_back2back` |
+| cycle_slow, mean cycle over 128 cycles | 1000 ns at ss | 429.7 to 448.8 ns | 696.7 ns (+0.8), 742.5 ns (-0.8) | 235.3 ns | conv by hand |
+| wake_time, PD falling to the first cycle | 5 us | 2.39 us | 2.78 us | 2.17 us | `signoff sim signoff/radzic.toml wake` |
+| bias_startup | 2 us | 0.99 us | 1.38 us | 1.05 us | `signoff sim signoff/radzic.toml bias_start` |
+| buffer_stability, worst phase margin of the VS and VR buffers, switches closed and open | 60 deg | 70.9 deg | 70.0 deg | 72.9 deg | `signoff sim signoff/radzic.toml stability` |
+| sleep_current | 100 nA at ff | 11.0 nA (VDDA 9.7, VDDD 1.4) | 1.4 nA (VDDA 1.3, VDDD 0.1) | 390.7 nA (missed; VDDA 369.1, VDDD 21.6) | `signoff sim signoff/radzic.toml sleep` |
 | logic_bench | 0 failures | 0 | | | `bash benches/logic/run_logic.sh` |
 | logic_reset | 0 unknown outputs | 0 | | | `bash benches/logic/run_reset.sh` |
 | switch_settling (own row) | 25 ns at ss | | 12.3 ns | | `signoff sim signoff/radzic.toml switches --corner ss` |
-| int1_fine_start (own row) | at least 2 mV | 7.03 mV | 9.34 mV | 2.57 mV | `signoff sim signoff/radzic.toml int1_block` |
-| int1_fine_start_high (own row) | 4.5 mV at ss | 10.52 mV | 12.56 mV (missed) | 6.28 mV | `signoff sim signoff/radzic.toml int1_block` |
-| int1_vs_step (own row) | 100 uV | 15.0 uV | 1.6 uV | 15.5 uV | `signoff sim signoff/radzic.toml int1_block` |
+| int1_fine_start (own row) | at least 2 mV | 7.07 mV | 9.51 mV | 2.58 mV | `signoff sim signoff/radzic.toml int1_block` |
+| int1_fine_start_high (own row) | 4.5 mV at ss | 10.52 mV | 12.70 mV (missed) | 6.31 mV | `signoff sim signoff/radzic.toml int1_block` |
+| int1_vs_step (own row) | 100 uV | 16.7 uV | 1.6 uV | 16.9 uV | `signoff sim signoff/radzic.toml int1_block` |
 
-The int1 block bench drives int1 through eight transfers from standard-cell latches and three delay cells with the sequencer's rules, with the bias cell and int2 as its load. Its other figures:
+The int1 block bench drives int1 through eight transfers from standard-cell latches and three delay cells with the sequencer's rules, with the bias cell and int2 as its load. Its other figures in the same CI run:
 
 | int1 block bench | tt | ss | ff |
 |---|---|---|---|
-| longest coarse phase | 94 ns | 153 ns | 65 ns |
-| longest fine phase | 227 ns | 352 ns | 102 ns |
-| fine overshoot at X | 452 to 529 uV | 535 to 673 uV | 456 to 585 uV |
-| mean charge error, input-referred | -1.38 mV | -1.72 mV | -1.42 mV |
-| spread of the charge error over seven transfers | 182 uV | 291 uV | 490 uV |
-| CPU time of the bench (in CI, eight runs at once) | 260 s | 259 s | 229 s |
+| longest coarse phase | 94 ns | 153 ns | 66 ns |
+| fine overshoot at X | 460 to 530 uV | 520 to 670 uV | 457 to 585 uV |
+| mean charge error, input-referred | -1.38 mV | -1.73 mV | -1.42 mV |
+| spread of the charge error over seven transfers | 185 uV | 269 uV | 479 uV |
+| CPU time of the bench (in CI, eight runs at once) | 237 s | 245 s | 234 s |
+
+The crossed corners (slow and hot, fast and cold, fast and hot at 1.08 V, typical devices with slow and fast passives) are run outside CI by `make crossed`, and doc/crossed-corners.md has their figures.
 
 ## Whole-macro runs
 
@@ -69,15 +71,17 @@ The conversion decks (conv, conv_back2back, conv_range) include `benches/step_pr
 | tt, x = +0.8 | c4ca032 | 25898 | 26214 | -0.48% of FS | 429.7 ns | 5162 s |
 | ss, x = +0.8 | c4ca032 | 25889 | 26214 | -0.50% of FS | 696.7 ns | 5642 s |
 | ff, x = +0.8 | c4ca032 | 25764 | 26214 | -0.69% of FS | 235.3 ns | 5029 s |
-CONV_EXTRA
-Runs: the decks of `signoff sim signoff/radzic.toml conv --corner C --samples 0 --at xin=X`, run by hand with more nodes saved and no time limit. Commit 4701988 is the state of the session before. c4ca032 widened int2's Ci2 switch, after which the ss conversion no longer stalls (doc/notes/conv-ss-stall.md). CONV_EXTRA_TEXT The CPU times include sharing of the machine's eight cores with up to ten other simulations. The errors at tt are mostly an offset of about -0.45% of FS (-2.7 mV at the input), which the int1 block bench's charge error (-1.4 mV) and fine overshoot (0.45 to 0.53 mV at X, every transfer) account for in part.
+| tt, x = -0.8 | 7ff9d86 | -26418 | -26214 | -0.31% of FS | 448.8 ns | 5254 s |
+| ss, x = -0.8 | 7ff9d86 | -26601 | -26214 | -0.59% of FS | 742.5 ns | 5843 s |
+Runs: the decks of `signoff sim signoff/radzic.toml conv --corner C --samples 0 --at xin=X`, run by hand with more nodes saved and no time limit. Commit 4701988 is the state of the session before. c4ca032 widened int2's Ci2 switch, after which the ss conversion no longer stalls (doc/notes/conv-ss-stall.md). 7ff9d86 adds the controller's power-down island, whose three CLK edges of reset release move RUN 0.25 us later, and the new bias buffers. The CPU times include sharing of the machine's eight cores with up to ten other simulations. The errors at tt are mostly an offset of about -0.45% of FS (-2.7 mV at the input), which the int1 block bench's charge error (-1.4 mV) and fine overshoot (0.45 to 0.53 mV at X, every transfer) account for in part.
 
 | Conversion cost | tt | ss | ff |
 |---|---|---|---|
 | budget for one 128-cycle conversion | 20 CPU min | 30 CPU min | 20 CPU min |
-| measured (runs above) | 67 to 86 CPU min (31 to 40 CPU s per cycle) | 94 CPU min | 84 CPU min |
+| measured (runs above) | 67 to 88 CPU min (31 to 41 CPU s per cycle) | 94 to 97 CPU min | 60 to 84 CPU min |
+| latest run | 88 CPU min (7ff9d86) | 97 CPU min (7ff9d86) | 84 CPU min (c4ca032) |
 
-The cost is three to four times the budget. A profile (doc/notes/conv-cost.md) puts 92% of the CPU time in the evaluation of the 498 PSP devices of commit 4701988, about 1800 accepted and 800 rejected time points per cycle at 3.5 Newton iterations each, and a third of the points in the two handovers of each cycle, where about 30 gate transitions run in series. Five recorded attempts on the simulator's settings and on the device count moved the cost by 11% at the most. The controller's power-down island added 25 PSP devices (523 in all). The conv rows run 14 conversions and conv_back2back a pair, so CI gives those benches 20 minutes each to stay under 90 minutes; their runs stop there, and conv_typical, conv_corners, cycle_slow and conv_back_to_back stay in `signoff/pending` with the figures above until a conversion fits the budget. CI_LINE
+The cost is three to four times the budget. A profile (doc/notes/conv-cost.md) puts 92% of the CPU time in the evaluation of the 498 PSP devices of commit 4701988, about 1800 accepted and 800 rejected time points per cycle at 3.5 Newton iterations each, and a third of the points in the two handovers of each cycle, where about 30 gate transitions run in series. Five recorded attempts on the simulator's settings and on the device count moved the cost by 11% at the most. The controller's power-down island added 25 PSP devices (523 in all). The conv rows run 14 conversions and conv_back2back a pair, so CI gives those benches 20 minutes each to stay under 90 minutes; their runs stop there, and conv_typical, conv_corners, cycle_slow and conv_back_to_back stay in `signoff/pending` with the figures above until a conversion fits the budget. The last `.ci/run` on a clean clone (commit ddae703), with an empty HOME, took 54 minutes on eight cores and ended in SIGNOFF OPEN with 9 of 21 rows met and both planted faults caught.
 
 Every row that is not met, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`.
 
@@ -91,7 +95,7 @@ Build every netlist, the controller's cosimulation library and its gate netlist,
 
     make && signoff sim signoff/radzic.toml conv --corner tt --samples 0 --at xin=0.8
 
-The run's deck, log and figures land in build/signoff/radzic/spec/conv/tt_xin_0.8/, and the summary table in build/signoff/radzic/spec/table.md. It takes about 70 CPU minutes on one core today (section Whole-macro runs); the bench's limit of 20 minutes stops it, so raise `minutes` of the conv bench in signoff/radzic.toml for a run by hand.
+The run's deck, log and figures land in build/signoff/radzic/spec/conv/tt_xin_0.8/, and the summary table in build/signoff/radzic/spec/table.md. It takes 70 to 90 CPU minutes on one core today (section Whole-macro runs); the bench's limit of 20 minutes stops it, so raise `minutes` of the conv bench in signoff/radzic.toml for a run by hand.
 
 Run the tests (pytest from a virtual environment under build/venv that the Makefile makes with numpy, scipy and pytest from PyPI, then the controller's self-checking bench and its reset test):
 
