@@ -41,7 +41,7 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
      - An input just beyond the DAC range drove Vo2 out of the sink's compliance, ZCD2 never fired and BUSY stayed high.
      - serious
      - The controller's watchdog ends a conversion whose CYC stops for 16 CLK, powers the modulator down and returns DONE with OVR and a clipped code.
-     - ``logic`` (watchdog case). ``conv_out_of_range`` (bench ``conv_range``): at VIN = 0.20 V the watchdog ends the run after 8 cycles with DONE, OVR and code -36045. At 0.90 V (x = 1.17, inside the DAC span) the watchdog ends it after 12 cycles with DONE, OVR and code +36045, now that the step-control probes carry the run (DR-13). Both from ``signoff sim signoff/radzic.toml conv_range --corner tt --samples 0`` this session; met.
+     - ``logic`` (watchdog case). ``conv_out_of_range`` (bench ``conv_range``): at VIN = 0.20 V the watchdog ends the run after 8 cycles with DONE, OVR and code -36045. At 0.90 V (x = 1.17, inside the DAC span) the watchdog ends it after 12 cycles with DONE, OVR and code +36045, now that the step-control probes carry the run (DR-13). Both from ``signoff sim signoff/radzic.toml conv_range --corner tt --samples 0`` at commit 2887028, and met again in the CI run of commit ddae703 (DONE and OVR at 10.1 and 9.5 us).
    * - DR-7
      - Fine overshoot against noise: the detector delay needed for the old overshoot budget broke the noise budget.
      - serious

@@ -2,7 +2,7 @@
 
 Budget: one 128-cycle conversion in 20 CPU minutes at tt and ff and 30 at ss, about 9 CPU seconds per cycle at tt.
 
-Where it stands (this session's runs; the README's section Whole-macro runs has the full conversions):
+Where it stood at commit 4701988 (the README's section Whole-macro runs has the full conversions):
 
 - Without the step-control probes, the whole macro cost about 13 CPU s per cycle at tt (about 1000 time points per 400 ns cycle, four Newton iterations per point, 518 PSP devices at about 11 us per evaluation), but stopped after a few cycles (doc/notes/conv-newton-nan.md).
 - With the probes the runs go through, at 31 to 37 CPU s per cycle at tt with eight runs sharing the machine (about 1700 points per cycle). The points come from every phase alike: the preset and recovery of each transfer, the coarse and fine crossings, and the sampling, handover and decision between transfers. The CLK edges of the controller add about 5 to 14%.

@@ -42,7 +42,7 @@ The results scatter by 0.1 in x at the same input, far more than the int1 block 
 
 Not fixed by the runs above. A detector and sequencer that stay solvable with long steps, or fewer devices and transitions so that a step limit fits the budget, were still needed.
 
-## What each stop was (this session's runs)
+## What each stop was (runs before commit 2887028)
 
 A conv run that saves the detectors' inner nodes (T2, T3, ZA, ZC) showed what the long step crossed at each stop (tt, xin = 0.8, the committed deck with extra save lines):
 

@@ -1,6 +1,6 @@
 # conv at ss: int2's preset did not lift X2 above H2 when Vo1 was high, and the conversion stalled
 
-Run: `signoff sim signoff/radzic.toml conv --corner ss --samples 0 --at xin=0.8` (this session), and the same deck by hand with the integrators' and sequencer's nodes saved, to 45 us.
+Run: `signoff sim signoff/radzic.toml conv --corner ss --samples 0 --at xin=0.8` at commit 2887028, and the same deck by hand with the integrators' and sequencer's nodes saved, to 45 us.
 
 The conversion ran 56 cycles (mean 660 ns, longest 776 ns) and then stopped cycling: the controller's watchdog ended it at 41.8 us with DONE, OVR and code +36045. In cycle 57, int2's transfer began with Vo1 at 0.704 V. At the end of int2's preset X2 was 1.4 mV below H2, so the detector was still tripped, and the sequencer, whose rule is that the coarse phase starts only after the detector has released following the preset (DR-14), waited for a release that never came.
 
