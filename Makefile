@@ -12,7 +12,7 @@ all: netlists cosim gates
 PYTHON3 ?= python3
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
-PYTHON_PACKAGES := numpy scipy pytest
+PYTHON_PACKAGES := numpy pytest
 
 venv: $(VENV)/installed
 
@@ -26,15 +26,22 @@ $(VENV)/installed:
 netlists: $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
 
 $(BUILD)/cells/%.spice: cells/%.sch
+	@test -f $(XSCHEMRC) || { echo "no xschemrc at $(XSCHEMRC): set PDK_ROOT to the folder that holds ihp-sg13g2"; exit 1; }
 	@mkdir -p $(BUILD)/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/cells $< >/dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
 
 # TESTS
+# The logic scripts print their counts for signoff and exit 0 on any count, so the
+# counts are checked here: a failure or an unknown output fails the tests.
 test: venv
 	$(PYTHON) -m pytest -q tests
-	bash benches/logic/run_logic.sh
-	bash benches/logic/run_reset.sh
+	@mkdir -p $(BUILD)/test
+	bash benches/logic/run_logic.sh | tee $(BUILD)/test/logic.out
+	@grep -qx 'failures = 0' $(BUILD)/test/logic.out || { echo "logic bench: failures"; exit 1; }
+	bash benches/logic/run_reset.sh | tee $(BUILD)/test/reset.out
+	@grep -qx 'unknown_outputs = 0' $(BUILD)/test/reset.out || { echo "reset test: unknown outputs"; exit 1; }
+	$(MAKE) --no-print-directory gates-logic
 
 clean:
 	rm -rf $(BUILD)
