@@ -13,19 +13,30 @@ case $corner in
 esac
 deck=benches/blocks/$bench.sp
 [ -f "$deck" ] || { echo "no deck $deck" >&2; exit 2; }
+for cell in build/cells/*.spice; do [ -f "$cell" ] || { echo "no netlists, run make netlists" >&2; exit 1; }; done
 
 run=build/blocks/${bench}_$corner
 rm -rf "$run"
 mkdir -p "$run"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/"
 
-# CORNER
-# The decks carry the typical corner. Relative includes are made absolute, since the
-# run happens in its own folder.
-sed -e "s|mos_tt|mos_$corner|" -e "s|cap_typ|cap_$passives|" -e "s|res_typ|res_$passives|" \
-    -e "s|^\.param vdd *= *1\.2|.param vdd = $vdd\n.temp $temp|" \
-    -e "s|\.\./\.\./|$PWD/|g" "$deck" > "$run/$bench.sp"
-grep -q "^\.temp $temp" "$run/$bench.sp" || { echo "$deck sets no '.param vdd = 1.2' line" >&2; exit 1; }
+# CORNER HEADER
+# The decks carry no corner of their own: their model and cell lines are replaced by
+# the corner's sections and every leaf cell, and relative includes are made absolute.
+models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+{
+  head -n 1 "$deck"
+  echo ".lib $models/cornerMOSlv.lib mos_$corner"
+  echo ".lib $models/cornerRES.lib res_$passives"
+  echo ".lib $models/cornerCAP.lib cap_$passives"
+  echo ".option seed=1"
+  echo ".temp $temp"
+  echo ".param vdd=$vdd"
+  echo ".param vddd=$vdd"
+  for cell in build/cells/*.spice; do echo ".include $PWD/$cell"; done
+  tail -n +2 "$deck" | sed -e '/^\.lib /d' -e '/^\.include .*build\/cells\//d' -e '/^\.param vdd *=/d' \
+    -e "s|\.\./\.\./|$PWD/|g"
+} > "$run/$bench.sp"
 
 cd "$run"
 PDK=ihp-sg13g2 ngspice -b "$bench.sp" > run.log 2>&1 || { echo "ngspice failed, see $run/run.log" >&2; exit 1; }
