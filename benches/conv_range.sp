@@ -24,9 +24,11 @@ set num_threads=1
 save v(vin) v(vref) v(done) v(ovr) v(finished) v(xdut.run) v(xdut.cyc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 + v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16)
 set xtrtol=7
-* No step limit: the ramps take long steps, and the edges are fast
+* A 0.5 ns step limit keeps most steps shorter than a detector's edge, which
+* the whole macro needs to get through its first cycles (doc/notes/conv-newton-nan.md).
+* The watchdog ends this run after a few cycles, so the limit costs little here.
 stop when v(finished) > 0.5
-tran 1n 180u 0 180u uic
+tran 0.5n 180u uic
 
 let last = length(time) - 1
 let half = 0.5

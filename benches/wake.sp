@@ -49,9 +49,10 @@ set num_threads=1
 save v(start) v(xdut.pd) v(xdut.cyc) v(xdut.run) v(xdut.xmod.nb) v(xdut.xmod.vs1)
 * XSPICE would set the truncation tolerance of the whole circuit to 1
 set xtrtol=7
-* No step limit, as in the conversion benches
+* A 0.5 ns step limit: with 2 ns the solver stepped into the detectors'
+* regenerative edges and stopped with 'timestep too small'
 stop when v(xdut.cyc) > 0.5
-tran 1n 14u 0 14u uic
+tran 0.5n 14u uic
 
 * the bias is cold until PD falls, so the time runs from that edge
 meas tran t_release when v(xdut.pd)=0.5 fall=1
