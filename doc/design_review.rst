@@ -1,7 +1,7 @@
 Design review of the RADZIC plan
 ================================
 
-Two review rounds of the plan, held before the circuits were drawn and done by reading and hand calculation, found DR-1 to DR-12 and R2-1 to R2-3. A third round read the first build's netlists and measured its whole-macro transient, and found DR-13 to DR-26. A case whose fix is not built yet says so. Each case is kept here with its fix as built and the run that covers it. A run named as pending is not built yet and stands in ``signoff/pending``.
+Two review rounds of the plan, held before the circuits were drawn and done by reading and hand calculation, found DR-1 to DR-12 and R2-1 to R2-3. A third round read the first build's netlists and measured its whole-macro transient, and found DR-13 to DR-26. A fourth round read the first whole chain's netlists and waveforms and found DR-27 to DR-39. A case whose fix is not built yet says so. Each case is kept here with its fix as built and the run that covers it. A run named as pending is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,68 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
      - moderate
      - The bench drives int1 from standard-cell latches and three delay cells with the sequencer's rules. T ends on the final trip, Ci1's charge is read 5 ns after T falls, and the 10 mV VS1 step starts with F in transfer 8.
      - ``int1_block``: ``x_end_shift_uv`` 5.1 to 17.7 uV over corners, ``charge_spread_uv`` 182 to 492 uV.
+   * - DR-27
+     - The detectors' third stage is current-starved and rises in 2.4 ns at tt and 4.8 ns at ss into the sequencer's latches. Without step-control probes Newton goes to NaN there, and with them the iterations double.
+     - serious
+     - Not built. A detector with a pair gain of 11, a replica threshold stage and a NOR with four inverters (ZC in 0.05 to 0.10 ns) was built and measured, but it still stopped the solver at int1's fine trip without probes, so it did not land (doc/notes/conv-cost.md, attempt 8). The conversion and wake decks keep their probes.
+     - ``conv_cost`` (``make cost``), ``int1_block`` at tt, ss and ff. Pending.
+   * - DR-28
+     - The coarse overshoot spreads 18 to 29 mV over corners against a fixed 31 mV step, and the sink's current moves 26% over the Vo1 range at ss. At ff with one mismatch sample two transfers lost their fine phase.
+     - serious
+     - Not built. The cascoded and steered sink of attempt 8 held its current within 2.3% over Vo1 at tt and 0.6% at ss, and its overshoot ran 11.6 mV (ss) to 22.5 mV (ff), still a spread of 11 mV, because the pair's delay follows 1/gm and gm follows the unit current only in part.
+     - ``int1_block`` (``int1_fine_start``, ``int1_fine_start_high``). Pending.
+   * - DR-29
+     - NB is kicked +28/-17 mV at tt and +37/-20 mV at ff and is still -7 mV at the fine start, NCAS swings 31 to 49 mV, and PB sits 4 to 5 mV lower at the fine trip than at release.
+     - serious
+     - Not built. A bias cell with a decoupled diode branch per integrator (a 36 mV kick on int1's NB moves int2's by 20 uV) passed bias_startup and buffer_stability at three corners, but with the landed int1 the int1 block bench then stopped at tt (doc/notes/conv-cost.md, attempt 7). Local capacitors in the integrator must stay small, because each branch charges them with the unit current during the wake count.
+     - ``int1_block``, ``bias_start``, ``stability``. Pending.
+   * - DR-30
+     - The error budget did not close: int1's in-loop error is -2.5 mV per transfer against -1.4 mV in its block bench, int2's overshoot had no line, and 0.47 mV is unexplained.
+     - serious
+     - Not built: the burst run of int1, int2, seq and cmp at conversion timing.
+     - ``model_agreement``. Pending.
+   * - DR-31
+     - ZCD1's pair has a gain of 3 and 24.5 nV/rtHz at tt, 43 uV after the decimation weights with the auto-zero sample, against a 20 uV share.
+     - serious
+     - Not built. Attempt 8's pair (gain 11, 16 uA) gave 23.5 nV/rtHz at tt in a .noise run of its pair and threshold stage, an estimate of 83 uV at the input after the weights, so the noise is set by the threshold stage and the bandwidth, not by the pair's gain alone.
+     - ``model_noise``. Pending.
+   * - DR-32
+     - A conversion costs 523 PSP devices times 9,800 Newton iterations per cycle, 5.1 million device evaluations, and no solver option moved it by more than 10%.
+     - serious
+     - Not met. The 6 us cost deck (``benches/conv_cost.sp``, ``make cost``) prints the devices and the iterations per cycle after the first CYC edge. Three design attempts without probes stopped before a figure per cycle (doc/notes/conv-cost.md, attempts 6 to 8). The two conversions back to back left CI for ``make back2back`` (doc/long-runs.md).
+     - ``conv_cost`` at tt. Pending.
+   * - DR-33
+     - The switched VDDA rail was taken out for a stop that DR-27 causes, so sleep is 391 nA at ff.
+     - serious
+     - Not built: it waits for DR-27.
+     - ``sleep`` at ff. Pending.
+   * - DR-34
+     - Two checks could not fail: ``int1_vs_step`` stepped VS1 while X and its held reference both floated, and ``make test`` exited 0 with the decimator slip applied.
+     - moderate
+     - ``make test`` now fails on any failure count of the logic bench or unknown output of the reset test, and also runs the gate netlist's logic bench. Seen failing: with ``tests/faults/decimator_slip.patch`` applied to a copy, ``make test`` exits 2 (failures = 18). The VS1 step before release was built in attempt 8's block bench only, so the landed ``int1_vs_step`` still steps during the fine phase.
+     - ``make test``; ``int1_vs_step`` pending.
+   * - DR-35
+     - Half-size dummies on the Ci1 side cut the step at T's fall but not the charge error, because the dummies' charge returns into X when T rises.
+     - moderate
+     - Not built.
+     - ``int1_block`` charge offset. Pending.
+   * - DR-36
+     - The fine sink is one 1 by 5 um device, and its ratio to the coarse sink runs 33 to 89 over corners.
+     - moderate
+     - Not built. Attempt 8's fine sink of five coarse units in series held the ratio at 97 to 101 at tt and 98 to 104 at ff with mismatch.
+     - ``int1_block``. Pending.
+   * - DR-37
+     - The set pulse of LAT is about 1 ns and CYC about 0.5 ns wide, and a looser solver run lost a decision there.
+     - moderate
+     - Not built.
+     - ``seq_tb`` at ff (``make blocks``).
+   * - DR-38
+     - Wire loads stood on X and Vo only, and the capacitor arrays were drawn with m, so each array took one mismatch draw.
+     - moderate
+     - Not built. Wire loads on every net between leaf cells were written with attempt 7 and did not land with it.
+     - netlists; ``conv_corners``. Pending.
+   * - DR-39
+     - The conversions' error moves with the input (-0.31 to -0.33% of FS at x = -0.8, -0.49% at 0, -0.48 to -0.50% at +0.8), at least 7 LSB14 of it the circuit's, against 1 LSB14 of signal-dependent error in the INL budget.
+     - serious
+     - Not built: the burst run that resolves int1's charge per transfer against Vo1 and the sampling time.
+     - ``model_inl``; conversions at tt. Pending.

@@ -41,3 +41,19 @@ Attempts on the 6 us deck (tt, xin = 0.8, nine cycles, five runs sharing the mac
 The sequencer's rework of the session before (460 to 193 transistors, 3.7 times faster in its block bench) is the first attempt on the design side. Loosening the solver trades robustness for time, and the probes' shape moves the cost by a few percent only, so the remaining factor of three to four has to come from the design: fewer devices evaluated at every iteration (the bias cell's 87 devices are static during a conversion; the sequencer and its delay cells hold 226) and fewer switching events per cycle (every standard-cell edge costs a cluster of 5 to 20 short steps). Not fixed. Every attempt moves the cost by a few percent, in proportion to what it removes. A cut of 3.5 times needs the handover chain and the transitions per cycle halved or better, which is a different partition of the sequencer (for example a handover that does not pass T1's fall and T2's rise through the shared engine in series), not a resizing.
 
 The controller's power-down island that followed (commit c3e153d) added 25 PSP devices, 523 in all. The switched VDDA rail would have brought the macro to 561 (doc/notes/rail-merge-conv-stops.md).
+
+## Attempts on the design side without the probes (commit 600ba26 and after)
+
+The cost deck is benches/conv_cost.sp (`make cost CORNER=tt`): the conv deck cut to 6 us at xin = 0.8, which prints the PSP devices that ngspice holds, the Newton iterations from its own accounting (the 'Total iterations' line, because 'Transient iterations' counts them twice in a run that stops), and the iterations per cycle after the first CYC edge. None of the three attempts below reached a figure per cycle without the probes, so none of them landed.
+
+| Attempt | PSP devices | tt | ss |
+|---|---|---|---|
+| 6. the landed circuit with the probes taken out | 523 | stops at 3.214 us, before the first CYC edge, 11074 iterations | stops at 4.872 us after 2 CYC edges, 27284 iterations |
+| 7. a bias cell with a decoupled diode branch per integrator (87 to 77 devices) and delay cells whose output comes from five full inverters (0.17 ns at ss in place of 0.37 ns) | 522 | stops at 3.054 us, before the first CYC edge | stops at 2.858 us |
+| 8. attempt 7 with new detectors and sinks in int1 and int2: a pair with a gain of 11 (a mirror whose output device copies nine tenths of the input current and a long diode that takes the rest), an auto-zeroed threshold stage with a replica stage after it, a NOR with S and four inverters (ZC in 0.05 to 0.10 ns), coarse and fine sinks cascoded and steered into VDDA, the fine sink of five coarse units in series | 552 | with 8 pF on int1's local NB line the bias branch (1 uA) took 2.5 us to charge it, so int1's first coarse phase lasted 1.14 us; with 0.25 pF it stopped at 3.285 us at int1's first fine trip | not run |
+
+Each stop was read with every node saved (`set ngdebug` names an innocent node, vref or xbias.pdb). Every one is inside a detector at a trip: in attempts 6 and 7 the old detectors' current-starved third stage (T2 falling, T3 starting to rise), and in attempt 8 the fine trip of int1, where X approached its held reference at the fine slope, the threshold stage's output rose, the replica stage's output began to fall (1.18 to 1.12 V in the last accepted step), and the solver had grown its step to 14 ns on the ramp just before the NOR and the four inverters had to switch. The fast final edge does not help when the step that enters the event is that long: while several stages of high gain are in their linear region together, Newton's linear step multiplies the input's change by the product of their gains, lands far outside the rails, and the OSDI models return NaN, from which no retry recovers (doc/notes/conv-newton-nan.md).
+
+With the probes put back on attempt 8's nodes (X against H, the replica stage's output against 0.3 V, int2's threshold stage against half the supply), the run completed its first cycle at 3.476 us at tt and stopped at 4.771 us. In the int1 block bench, which has no probes, attempt 8 ran at tt and ss and stopped at ff at 8.50 us, and attempt 7 with the landed int1 stopped at tt at 1.31 us. The landed chain is so close to this stop that a change of the step sequence alone (a new bias cell) moves it into the block bench.
+
+Not fixed. What the attempts show is that the fine trip is the event to solve: a slope of 16 uV/ns at X must become a rail-to-rail edge without a long solver step ever landing inside the gain chain. The next attempts are a chain in which no two stages have high gain at once (a low-gain first stage after the threshold stage), and a limit on the solver's step that is set by the circuit near the crossing rather than for the whole run.
