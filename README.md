@@ -2,6 +2,8 @@
 
 RADZIC is a self-timed, second-order incremental delta-sigma ADC hard macro on IHP SG13G2 for the sensor port of a microcontroller. Both integrators are zero-crossing-based: a current sink ramps the integrator output down in a fast coarse phase and a slow fine phase, and the detector's trip ends each transfer and starts the next phase. There is no op-amp and no oversampling clock. A conversion takes 128 to 1024 self-timed cycles, and the macro sleeps between conversions.
 
+What is built: every analog block as a transistor schematic (int1, int2, cmp, bias, dly), the sequencer and the levels above in SPICE, and the controller in SystemVerilog with its gate netlist. What is not built yet: any layout (nothing is drawn), the real-number model, the controller's run through the OpenROAD flow, and the active-current bench's controller share. The whole chain converts within 1% of full scale at tt, ss and ff in runs by hand, but a conversion still costs three to four times its CPU budget and its transient needs step-control probes in the bench (section Whole-macro runs). `signoff/pending` lists every open item.
+
 | Item | Value |
 |---|---|
 | Input VIN | 0.25 to 0.85 V, full scale 0.6 V around 0.55 V |
@@ -25,6 +27,28 @@ RADZIC is a self-timed, second-order incremental delta-sigma ADC hard macro on I
 
 The analog leaf cells (int1, int2, cmp, bias, dly) are xschem schematics in `cells/`, the source of their netlists. The sequencer and the levels above are SPICE in `spice/`. The controller is SystemVerilog in `rtl/` and runs in ngspice through d_cosim with Verilator. Its core runs from a switched VDDD rail behind a PMOS header, and an always-on island (`spice/island.sp`) wakes it on START, holds it in reset until its rail is up and keeps PD and RST_INT high while it is off. START and DONE form a four-phase handshake. doc/blocks.md gives the interfaces, doc/design_review.rst the review cases and their fixes, and doc/notes/ every design failure met so far with its cause and fix.
 
+## Pins
+
+The SPICE top is `radzic` in spice/radzic.sp.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 1.08 to 1.32 V | modulator: bias, integrators, comparator, sequencer |
+| VDDD | supply | 1.08 to 1.32 V | controller and its always-on island |
+| VSS | ground | 0 V | common ground |
+| VIN | input | 0.25 to 0.85 V | signal, sampled once per cycle |
+| VREF | input | 0.3 V | reference from the sensor port |
+| CLK | input | VDDD | 8 MHz bus clock of the controller |
+| RST_N | input | VDDD | asynchronous reset, active low, forces power-down |
+| START | input | VDDD | conversion request, a level (four-phase handshake with DONE) |
+| CYC0, CYC1 | input | VDDD | CYCLES[1:0], captured at START: 0, 1, 2, 3 select 128, 256, 512, 1024 cycles |
+| D0 to D16 | output | VDDD | DOUT[16:0], two's complement, x = DOUT / 32768, valid while DONE |
+| DONE, BUSY, OVR | output | VDDD | result valid, converting, code clipped or conversion ended by the watchdog |
+
+The host raises START, the macro wakes (2.2 to 2.8 us to the first cycle over the corners, bench wake) and converts, and DONE rises with the code. A 128-cycle conversion takes about 57 us at tt and 97 us at ss from START (the wake time plus 128 mean cycles of 430 to 450 ns at tt and 700 to 740 ns at ss). The host reads DOUT and lowers START, and DONE falls as the macro powers down.
+
+The benches drive the pins as a board would: VIN from 1 kOhm with 2 pF of pad, VREF from 50 Ohm with 100 nF at the pin, CLK and START with 1 ns edges, and 50 fF on each output.
+
 ## Results
 
 Every figure below comes from the schematic with the kit's devices, estimated wire loads and junction areas from the kit's device model. None comes from a layout, because nothing is drawn yet. The run that made each figure is named beside it, and a run with no corner runs at all three. The rows of the specification come from the last run of `.ci/run` (commit ddae703, on a clean clone), except the conversion rows, which come from whole conversions run by hand (section Whole-macro runs), because a conversion costs more than CI's bench limit.
@@ -34,7 +58,7 @@ Every figure below comes from the schematic with the kit's devices, estimated wi
 | conv_typical, error at -0.8, 0 and +0.8 of FS | 1% of FS | -0.31%, -0.49%, -0.48% (met outside CI; a conversion costs 67 to 88 CPU min, so CI's 20-minute bench limit leaves the row pending) | | | conv by hand, commits 7ff9d86, 4701988, c4ca032 |
 | conv_corners, error at +0.8 of FS (nominal devices, no mismatch yet) | 1% of FS | -0.48% | -0.50% | -0.69% | conv by hand, commit c4ca032 |
 | conv_out_of_range, VIN = 0.20 V and 0.90 V | DONE, OVR and a clipped code | 0.20 V: DONE and OVR at 10.1 us, code -36045; 0.90 V: DONE and OVR at 9.5 us, code +36045 | | | `signoff sim signoff/radzic.toml conv_range` |
-| conv_back_to_back, x = +0.8 then -0.8 | 1% of FS | not run (two conversions, about 170 CPU min) | | | `signoff sim signoff/radzic.toml conv_back2back` |
+| conv_back_to_back (own, outside CI), x = +0.8 then -0.8 | 1% of FS | not run (two conversions, about 170 CPU min) | | | `make back2back` |
 | cycle_slow, mean cycle over 128 cycles | 1000 ns at ss | 429.7 to 448.8 ns | 696.7 ns (+0.8), 742.5 ns (-0.8) | 235.3 ns | conv by hand |
 | wake_time, PD falling to the first cycle | 5 us | 2.39 us | 2.78 us | 2.17 us | `signoff sim signoff/radzic.toml wake` |
 | bias_startup | 2 us | 0.99 us | 1.38 us | 1.05 us | `signoff sim signoff/radzic.toml bias_start` |
@@ -61,7 +85,7 @@ The crossed corners (slow and hot, fast and cold, fast and hot at 1.08 V, typica
 
 ## Whole-macro runs
 
-The conversion decks (conv, conv_back2back, conv_range) include `benches/step_probes.inc`: bench elements that read the detectors' inputs, their last analog stage and the delay cells' ramps, load no node of the macro, and make the simulator's step control shorten its steps in proportion to the distance from each crossing. Without them a long time step on a ramp could hold a whole switching cascade up to a latch, Newton went to NaN in the kit's OSDI models, and no run got past a few cycles. With them, and with a delay cell that no longer feeds its threshold stage back into its ramp, whole conversions run (doc/notes/conv-newton-nan.md has each stop and each variant tried).
+The conversion decks (conv, conv_back2back, conv_range, conv_cost) and the wake deck include `benches/step_probes.inc`: bench elements that read the detectors' inputs, their last analog stage and the delay cells' ramps, load no node of the macro, and make the simulator's step control shorten its steps in proportion to the distance from each crossing. Without them a long time step on a ramp could hold a whole switching cascade up to a latch, Newton went to NaN in the kit's OSDI models, and no run got past a few cycles. With them, and with a delay cell that no longer feeds its threshold stage back into its ramp, whole conversions run (doc/notes/conv-newton-nan.md has each stop and each variant tried).
 
 | Conversion, 128 cycles | Commit | Code | Ideal code | Error | Mean cycle | CPU |
 |---|---|---|---|---|---|---|
@@ -73,7 +97,7 @@ The conversion decks (conv, conv_back2back, conv_range) include `benches/step_pr
 | ff, x = +0.8 | c4ca032 | 25764 | 26214 | -0.69% of FS | 235.3 ns | 5029 s |
 | tt, x = -0.8 | 7ff9d86 | -26418 | -26214 | -0.31% of FS | 448.8 ns | 5254 s |
 | ss, x = -0.8 | 7ff9d86 | -26601 | -26214 | -0.59% of FS | 742.5 ns | 5843 s |
-Runs: the decks of `signoff sim signoff/radzic.toml conv --corner C --samples 0 --at xin=X`, run by hand with more nodes saved and no time limit. Commit 4701988 is the state of the session before. c4ca032 widened int2's Ci2 switch, after which the ss conversion no longer stalls (doc/notes/conv-ss-stall.md). 7ff9d86 adds the controller's power-down island, whose three CLK edges of reset release move RUN 0.25 us later, and the new bias buffers. The CPU times include sharing of the machine's eight cores with up to ten other simulations. The errors at tt are mostly an offset of about -0.45% of FS (-2.7 mV at the input), which the int1 block bench's charge error (-1.4 mV) and fine overshoot (0.45 to 0.53 mV at X, every transfer) account for in part.
+Runs: the decks of `signoff sim signoff/radzic.toml conv --corner C --samples 0 --at xin=X`, run by hand with more nodes saved and no time limit. c4ca032 widened int2's Ci2 switch, after which the ss conversion no longer stalls (doc/notes/conv-ss-stall.md). 7ff9d86 adds the controller's power-down island, whose three CLK edges of reset release move RUN 0.25 us later, and the new bias buffers. The CPU times include sharing of the machine's eight cores with up to ten other simulations. The errors at tt are mostly an offset of about -0.45% of FS (-2.7 mV at the input), which the int1 block bench's charge error (-1.4 mV) and fine overshoot (0.45 to 0.53 mV at X, every transfer) account for in part.
 
 | Conversion cost | tt | ss | ff |
 |---|---|---|---|
@@ -81,7 +105,11 @@ Runs: the decks of `signoff sim signoff/radzic.toml conv --corner C --samples 0 
 | measured (runs above) | 67 to 88 CPU min (31 to 41 CPU s per cycle) | 94 to 97 CPU min | 60 to 84 CPU min |
 | latest run | 88 CPU min (7ff9d86) | 97 CPU min (7ff9d86) | 84 CPU min (c4ca032) |
 
-The cost is three to four times the budget. A profile (doc/notes/conv-cost.md) puts 92% of the CPU time in the evaluation of the 498 PSP devices of commit 4701988, about 1800 accepted and 800 rejected time points per cycle at 3.5 Newton iterations each, and a third of the points in the two handovers of each cycle, where about 30 gate transitions run in series. Five recorded attempts on the simulator's settings and on the device count moved the cost by 11% at the most. The controller's power-down island added 25 PSP devices (523 in all). The conv rows run 14 conversions and conv_back2back a pair, so CI gives those benches 20 minutes each to stay under 90 minutes; their runs stop there, and conv_typical, conv_corners, cycle_slow and conv_back_to_back stay in `signoff/pending` with the figures above until a conversion fits the budget. The last `.ci/run` on a clean clone (commit ddae703), with an empty HOME, took 54 minutes on eight cores and ended in SIGNOFF OPEN with 9 of 21 rows met and both planted faults caught.
+The cost is three to four times the budget. A profile (doc/notes/conv-cost.md) puts 92% of the CPU time in the evaluation of the 498 PSP devices of commit 4701988, about 1800 accepted and 800 rejected time points per cycle at 3.5 Newton iterations each, and a third of the points in the two handovers of each cycle, where about 30 gate transitions run in series. Five recorded attempts on the simulator's settings and on the device count moved the cost by 11% at the most. The controller's power-down island added 25 PSP devices (523 in all). The conv rows run 14 conversions, so CI gives the conv bench 20 minutes to stay under 90 minutes; its runs stop there, and conv_typical, conv_corners and cycle_slow stay in `signoff/pending` with the figures above until a conversion fits the budget. The two conversions back to back are a long run outside CI (`make back2back`, doc/long-runs.md), not run yet on this circuit.
+
+COSTLINE
+
+Three attempts of commit 600ba26 and after took the probes out and worked on the circuit (a bias cell with a branch per integrator, delay cells with full-inverter outputs, detectors with a pair gain of 11 and a NOR with four inverters, steered cascoded sinks). None ran a conversion without probes: each stopped at a detector's trip, the last at int1's fine trip, where the solver had grown its step to 14 ns on the ramp just before the gain chain switched (doc/notes/conv-cost.md, attempts 6 to 8). So none of them landed, and the landed circuit is the one of the runs above. The last `.ci/run` on a clean clone (commit ddae703), with an empty HOME, took 54 minutes on eight cores and ended in SIGNOFF OPEN with 9 of 21 rows met and both planted faults caught.
 
 Every row that is not met, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`.
 
@@ -91,13 +119,15 @@ The project needs the sign-off tool `signoff`, which is installed on the project
 
 The build needs ngspice, xschem, Icarus Verilog, Verilator, Yosys and python3 with its venv module, and PDK_ROOT pointing at the folder that holds ihp-sg13g2 (default /opt/pdk). xschem writes its settings under HOME/.xschem, which the Makefile creates.
 
-Build every netlist, the controller's cosimulation library and its gate netlist, then run exactly one conversion at +80% of full scale at the typical corner:
+Build every netlist, the controller's cosimulation library and its gate netlist, then run exactly one conversion at +80% of full scale at the typical corner, to its end, without CI's time limit on the bench:
 
-    make && signoff sim signoff/radzic.toml conv --corner tt --samples 0 --at xin=0.8
+    make && make conversion CORNER=tt XIN=0.8
 
-The run's deck, log and figures land in build/signoff/radzic/spec/conv/tt_xin_0.8/, and the summary table in build/signoff/radzic/spec/table.md. It takes 70 to 90 CPU minutes on one core today (section Whole-macro runs); the bench's limit of 20 minutes stops it, so raise `minutes` of the conv bench in signoff/radzic.toml for a run by hand.
+The run's deck, log and figures land in build/signoff/longruns.sim.conv_full/spec/conv_full/tt_xin_0.8/. It takes 70 to 90 CPU minutes on one core (section Whole-macro runs). `signoff sim signoff/radzic.toml conv ...` runs the same deck under CI's 20-minute limit and writes to build/signoff/radzic.sim.conv/.
 
-Run the tests (pytest from a virtual environment under build/venv that the Makefile makes with numpy, scipy and pytest from PyPI, then the controller's self-checking bench and its reset test):
+Other targets outside CI: `make cost CORNER=tt` (the first 6 us of a conversion with its PSP devices and Newton iterations per cycle), `make back2back` (two conversions back to back), `make blocks` (the block benches of benches/blocks at tt, ss and ff), `make crossed` (the crossed corners).
+
+Run the tests (pytest from a virtual environment under build/venv that the Makefile makes with numpy and pytest from PyPI, then the controller's self-checking bench, its reset test and the logic bench on its gate netlist; any failure or unknown output fails the command):
 
     make test
 

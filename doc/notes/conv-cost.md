@@ -38,7 +38,7 @@ Attempts on the 6 us deck (tt, xin = 0.8, nine cycles, five runs sharing the mac
 | 4. itl4 6 or 20 | 16114 / 7290 | 82833 | 364 to 369 s | no effect |
 | 5. bias cell's series stacks as single long devices (87 to 63 devices) | 16150 / 7353 | 83127 | 354 s | 3.8% less, in proportion to the devices |
 
-The sequencer's rework of the session before (460 to 193 transistors, 3.7 times faster in its block bench) is the first attempt on the design side. Loosening the solver trades robustness for time, and the probes' shape moves the cost by a few percent only, so the remaining factor of three to four has to come from the design: fewer devices evaluated at every iteration (the bias cell's 87 devices are static during a conversion; the sequencer and its delay cells hold 226) and fewer switching events per cycle (every standard-cell edge costs a cluster of 5 to 20 short steps). Not fixed. Every attempt moves the cost by a few percent, in proportion to what it removes. A cut of 3.5 times needs the handover chain and the transitions per cycle halved or better, which is a different partition of the sequencer (for example a handover that does not pass T1's fall and T2's rise through the shared engine in series), not a resizing.
+The sequencer's rework of commit 746ede8 (460 to 193 transistors, 3.7 times faster in its block bench) is the first attempt on the design side. Loosening the solver trades robustness for time, and the probes' shape moves the cost by a few percent only, so the remaining factor of three to four has to come from the design: fewer devices evaluated at every iteration (the bias cell's 87 devices are static during a conversion; the sequencer and its delay cells hold 226) and fewer switching events per cycle (every standard-cell edge costs a cluster of 5 to 20 short steps). Not fixed. Every attempt moves the cost by a few percent, in proportion to what it removes. A cut of 3.5 times needs the handover chain and the transitions per cycle halved or better, which is a different partition of the sequencer (for example a handover that does not pass T1's fall and T2's rise through the shared engine in series), not a resizing.
 
 The controller's power-down island that followed (commit c3e153d) added 25 PSP devices, 523 in all. The switched VDDA rail would have brought the macro to 561 (doc/notes/rail-merge-conv-stops.md).
 
