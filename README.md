@@ -107,7 +107,7 @@ Runs: the decks of `signoff sim signoff/radzic.toml conv --corner C --samples 0 
 
 The cost is three to four times the budget. A profile (doc/notes/conv-cost.md) puts 92% of the CPU time in the evaluation of the 498 PSP devices of commit 4701988, about 1800 accepted and 800 rejected time points per cycle at 3.5 Newton iterations each, and a third of the points in the two handovers of each cycle, where about 30 gate transitions run in series. Five recorded attempts on the simulator's settings and on the device count moved the cost by 11% at the most. The controller's power-down island added 25 PSP devices (523 in all). The conv rows run 14 conversions, so CI gives the conv bench 20 minutes to stay under 90 minutes; its runs stop there, and conv_typical, conv_corners and cycle_slow stay in `signoff/pending` with the figures above until a conversion fits the budget. The two conversions back to back are a long run outside CI (`make back2back`, doc/long-runs.md), not run yet on this circuit.
 
-COSTLINE
+The cost deck `make cost CORNER=tt` (benches/conv_cost.sp, the first 6 us of a conversion at x = +0.8) reads ngspice's own accounting: at commit 43ae512 the landed circuit with its probes has 523 PSP devices and needs 9,552 Newton iterations per cycle after the first CYC edge (mean cycle 421 ns), 5.0 million device evaluations per cycle against a budget of 1.0 million.
 
 Three attempts of commit 600ba26 and after took the probes out and worked on the circuit (a bias cell with a branch per integrator, delay cells with full-inverter outputs, detectors with a pair gain of 11 and a NOR with four inverters, steered cascoded sinks). None ran a conversion without probes: each stopped at a detector's trip, the last at int1's fine trip, where the solver had grown its step to 14 ns on the ramp just before the gain chain switched (doc/notes/conv-cost.md, attempts 6 to 8). So none of them landed, and the landed circuit is the one of the runs above. The last `.ci/run` on a clean clone (commit ddae703), with an empty HOME, took 54 minutes on eight cores and ended in SIGNOFF OPEN with 9 of 21 rows met and both planted faults caught.
 
