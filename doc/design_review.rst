@@ -195,7 +195,7 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
    * - DR-34
      - Two checks could not fail: ``int1_vs_step`` stepped VS1 while X and its held reference both floated, and ``make test`` exited 0 with the decimator slip applied.
      - moderate
-     - ``make test`` now fails on any failure count of the logic bench or unknown output of the reset test, and also runs the gate netlist's logic bench. Seen failing: with ``tests/faults/decimator_slip.patch`` applied to a copy, ``make test`` exits 2 (failures = 18). The VS1 step before release was built in attempt 8's block bench only, so the landed ``int1_vs_step`` still steps during the fine phase.
+     - ``make test`` now fails on any failure count of the logic bench or unknown output of the reset test, and also runs the gate netlist's logic bench. Seen failing: with ``tests/faults/decimator_slip.patch`` applied to a copy, ``make test`` exits 2 (failures = 18). The VS1 step before release is not built in the landed bench: moved to 8.15 us, while int1 samples before transfer 8, it made the block bench with the landed int1 stop at ff at 8.44 us with the solver stop of DR-27, although a copy with the held reference's switch driven by RST showed that the check then fails (2540 uV at tt). The landed ``int1_vs_step`` still steps during the fine phase.
      - ``make test``; ``int1_vs_step`` pending.
    * - DR-35
      - Half-size dummies on the Ci1 side cut the step at T's fall but not the charge error, because the dummies' charge returns into X when T rises.
