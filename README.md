@@ -2,7 +2,7 @@
 
 RADZIC is a self-timed, second-order incremental delta-sigma ADC hard macro on IHP SG13G2 for the sensor port of a microcontroller. Both integrators are zero-crossing-based: a current sink ramps the integrator output down in a fast coarse phase and a slow fine phase, and the detector's trip ends each transfer and starts the next phase. There is no op-amp and no oversampling clock. A conversion takes 128 to 1024 self-timed cycles, and the macro sleeps between conversions.
 
-What is built: every analog block as a transistor schematic (int1, int2, cmp, bias, dly), the sequencer and the levels above in SPICE, and the controller in SystemVerilog with its gate netlist. What is not built yet: any layout (nothing is drawn), the real-number model, the controller's run through the OpenROAD flow, and the active-current bench's controller share. The whole chain converts within 1% of full scale at tt, ss and ff in runs by hand, but a conversion still costs three to four times its CPU budget and its transient needs step-control probes in the bench (section Whole-macro runs). `signoff/pending` lists every open item.
+What is built: every analog block as a transistor schematic (int1, int2, cmp, bias, dly), the sequencer and the levels above in SPICE, and the controller in SystemVerilog with its gate netlist. What is not built yet: any layout (nothing is drawn), the real-number model, the controller's run through the OpenROAD flow, and the active-current bench's controller share. The whole chain converts within 1% of full scale at tt, ss and ff in runs by hand, but a conversion still costs about five times its CPU budget and its transient needs step-control probes in the bench (section Whole-macro runs). `signoff/pending` lists every open item.
 
 | Item | Value |
 |---|---|
@@ -101,11 +101,11 @@ Runs: the decks of `signoff sim signoff/radzic.toml conv --corner C --samples 0 
 
 | Conversion cost | tt | ss | ff |
 |---|---|---|---|
-| budget for one 128-cycle conversion | 20 CPU min | 30 CPU min | 20 CPU min |
+| budget for one 128-cycle conversion, alone on the machine | 17 CPU min | 26 CPU min | 17 CPU min |
 | measured (runs above) | 67 to 88 CPU min (31 to 41 CPU s per cycle) | 94 to 97 CPU min | 60 to 84 CPU min |
 | latest run | 88 CPU min (7ff9d86) | 97 CPU min (7ff9d86) | 84 CPU min (c4ca032) |
 
-The cost is three to four times the budget. A profile (doc/notes/conv-cost.md) puts 92% of the CPU time in the evaluation of the 498 PSP devices of commit 4701988, about 1800 accepted and 800 rejected time points per cycle at 3.5 Newton iterations each, and a third of the points in the two handovers of each cycle, where about 30 gate transitions run in series. Five recorded attempts on the simulator's settings and on the device count moved the cost by 11% at the most. The controller's power-down island added 25 PSP devices (523 in all). The conv rows run 14 conversions, so CI gives the conv bench 20 minutes to stay under 90 minutes; its runs stop there, and conv_typical, conv_corners and cycle_slow stay in `signoff/pending` with the figures above until a conversion fits the budget. The two conversions back to back are a long run outside CI (`make back2back`, doc/long-runs.md), not run yet on this circuit.
+The cost is four to five times the budget. A profile (doc/notes/conv-cost.md) puts 92% of the CPU time in the evaluation of the 498 PSP devices of commit 4701988, about 1800 accepted and 800 rejected time points per cycle at 3.5 Newton iterations each, and a third of the points in the two handovers of each cycle, where about 30 gate transitions run in series. Five recorded attempts on the simulator's settings and on the device count moved the cost by 11% at the most. The controller's power-down island added 25 PSP devices (523 in all). The conv rows run 14 conversions, so CI gives the conv bench 20 minutes to stay under 90 minutes; its runs stop there, and conv_typical, conv_corners and cycle_slow stay in `signoff/pending` with the figures above until a conversion fits the budget. The two conversions back to back are a long run outside CI (`make back2back`, doc/long-runs.md), not run yet on this circuit.
 
 The cost deck `make cost CORNER=tt` (benches/conv_cost.sp, the first 6 us of a conversion at x = +0.8) reads ngspice's own accounting: at commit 43ae512 the landed circuit with its probes has 523 PSP devices and needs 9,552 Newton iterations per cycle after the first CYC edge (mean cycle 421 ns), 5.0 million device evaluations per cycle against a budget of 1.0 million.
 
