@@ -54,6 +54,6 @@ The cost deck is benches/conv_cost.sp (`make cost CORNER=tt`): the conv deck cut
 
 Each stop was read with every node saved (`set ngdebug` names an innocent node, vref or xbias.pdb). Every one is inside a detector at a trip: in attempts 6 and 7 the old detectors' current-starved third stage (T2 falling, T3 starting to rise), and in attempt 8 the fine trip of int1, where X approached its held reference at the fine slope, the threshold stage's output rose, the replica stage's output began to fall (1.18 to 1.12 V in the last accepted step), and the solver had grown its step to 14 ns on the ramp just before the NOR and the four inverters had to switch. The fast final edge does not help when the step that enters the event is that long: while several stages of high gain are in their linear region together, Newton's linear step multiplies the input's change by the product of their gains, lands far outside the rails, and the OSDI models return NaN, from which no retry recovers (doc/notes/conv-newton-nan.md).
 
-With the probes put back on attempt 8's nodes (X against H, the replica stage's output against 0.3 V, int2's threshold stage against half the supply), the run completed its first cycle at 3.476 us at tt and stopped at 4.771 us. In the int1 block bench, which has no probes, attempt 8 ran at tt and ss and stopped at ff at 8.50 us, and attempt 7 with the landed int1 stopped at tt at 1.31 us. The landed chain is so close to this stop that a change of the step sequence alone (a new bias cell) moves it into the block bench.
+With the probes put back on attempt 8's nodes (X against H, the replica stage's output against 0.3 V, int2's threshold stage against half the supply), the run completed its first cycle at 3.476 us at tt and stopped at 4.771 us. In the int1 block bench, which has no probes, attempt 8 ran at tt and ss and stopped at ff at 8.50 us, and attempt 7 with the landed int1 stopped at tt at 1.31 us. The landed chain is so close to this stop that a change of the step sequence alone (a new bias cell) moves it into the block bench. Three more probes on the gain chains (int1's threshold stage, int2's first and second inverters) made the whole-macro run stop earlier, at 3.297 us. Eleven circuit variants of int1's chain (doc/notes/probe-free-blocks.md, which also keeps every rebuilt block's devices and figures) each moved the block bench's stop between corners without removing it.
 
 Not fixed. What the attempts show is that the fine trip is the event to solve: a slope of 16 uV/ns at X must become a rail-to-rail edge without a long solver step ever landing inside the gain chain. The next attempts are a chain in which no two stages have high gain at once (a low-gain first stage after the threshold stage), and a limit on the solver's step that is set by the circuit near the crossing rather than for the whole run.
