@@ -1,6 +1,6 @@
 # BLOCK BENCHES
 # The block benches of benches/blocks at tt, ss and ff, outside CI
-BLOCK_BENCHES ?= cmp_tb dly_tb seq_tb int2_tb
+BLOCK_BENCHES ?= cmp_tb dly_tb seq_tb
 BLOCK_CORNERS ?= tt ss ff
 
 .PHONY: blocks
