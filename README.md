@@ -109,7 +109,7 @@ The cost is four to five times the budget. A profile (doc/notes/conv-cost.md) pu
 
 The cost deck `make cost CORNER=tt` (benches/conv_cost.sp, the first 6 us of a conversion at x = +0.8) reads ngspice's own accounting: at commit 43ae512 the landed circuit with its probes has 523 PSP devices and needs 9,552 Newton iterations per cycle after the first CYC edge (mean cycle 421 ns), 5.0 million device evaluations per cycle against a budget of 1.0 million.
 
-Three attempts of commit 600ba26 and after took the probes out and worked on the circuit (a bias cell with a branch per integrator, delay cells with full-inverter outputs, detectors with a pair gain of 11 and a NOR with four inverters, steered cascoded sinks). None ran a conversion without probes: each stopped at a detector's trip, the last at int1's fine trip, where the solver had grown its step to 14 ns on the ramp just before the gain chain switched (doc/notes/conv-cost.md, attempts 6 to 8). So none of them landed, and the landed circuit is the one of the runs above. The `.ci/run` of commit ddae703 on a clean clone ended in SIGNOFF OPEN with 9 of 21 rows met and both planted faults caught. That of commit 3ffddba met 8 of 20 rows (conv_back_to_back left CI) and caught both faults, but ended in SIGNOFF FAIL, because the run of conv_range at 0.90 V timed out.
+Three attempts on branches that did not land took the probes out and worked on the circuit (a bias cell with a branch per integrator, delay cells with full-inverter outputs, detectors with a pair gain of 11 and a NOR with four inverters, steered cascoded sinks). None ran a conversion without probes: each stopped at a detector's trip, the last at int1's fine trip, where the solver had grown its step to 14 ns on the ramp just before the gain chain switched (doc/notes/conv-cost.md, attempts 6 to 8). So none of them landed, and the landed circuit is the one of the runs above. The `.ci/run` of commit ddae703 on a clean clone ended in SIGNOFF OPEN with 9 of 21 rows met and both planted faults caught. That of commit 3ffddba met 8 of 20 rows (conv_back_to_back left CI) and caught both faults, but ended in SIGNOFF FAIL, because the run of conv_range at 0.90 V timed out.
 
 Every row that is not met, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`.
 

@@ -42,7 +42,7 @@ The sequencer's rework of commit 746ede8 (460 to 193 transistors, 3.7 times fast
 
 The controller's power-down island that followed (commit c3e153d) added 25 PSP devices, 523 in all. The switched VDDA rail would have brought the macro to 561 (doc/notes/rail-merge-conv-stops.md).
 
-## Attempts on the design side without the probes (commit 600ba26 and after)
+## Attempts on the design side without the probes (on branches that did not land)
 
 The cost deck is benches/conv_cost.sp (`make cost CORNER=tt`): the conv deck cut to 6 us at xin = 0.8, which prints the PSP devices that ngspice holds, the Newton iterations from its own accounting (the 'Total iterations' line, because 'Transient iterations' counts them twice in a run that stops), and the iterations per cycle after the first CYC edge. None of the three attempts below reached a figure per cycle without the probes, so none of them landed.
 
