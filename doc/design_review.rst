@@ -222,3 +222,8 @@ Two review rounds of the plan, held before the circuits were drawn and done by r
      - serious
      - Not built: the burst run that resolves int1's charge per transfer against Vo1 and the sampling time.
      - ``model_inl``; conversions at tt. Pending.
+   * - DR-40
+     - The gate netlist's decimator flip-flops are clocked by CYC and take each Y one cycle late. Conversions cosimulate the RTL and cannot show it.
+     - serious
+     - Not built.
+     - ``conv_typical`` at -0.8. Pending.

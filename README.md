@@ -2,7 +2,7 @@
 
 RADZIC is a self-timed, second-order incremental delta-sigma ADC hard macro on IHP SG13G2 for the sensor port of a microcontroller. Both integrators are zero-crossing-based: a current sink ramps the integrator output down in a fast coarse phase and a slow fine phase, and the detector's trip ends each transfer and starts the next phase. There is no op-amp and no oversampling clock. A conversion takes 128 to 1024 self-timed cycles, and the macro sleeps between conversions.
 
-What is built: every analog block as a transistor schematic (int1, int2, cmp, bias, dly), the sequencer and the levels above in SPICE, and the controller in SystemVerilog with its gate netlist. What is not built yet: any layout (nothing is drawn), the real-number model, the controller's run through the OpenROAD flow, and the active-current bench's controller share. The whole chain converts within 1% of full scale at tt, ss and ff in runs by hand, but a conversion still costs about five times its CPU budget and its transient needs step-control probes in the bench (section Whole-macro runs). `signoff/pending` lists every open item.
+What is built: every analog block as a transistor schematic (int1, int2, cmp, bias, dly), the sequencer and the levels above in SPICE, and the controller in SystemVerilog with its gate netlist. What is not built yet: any layout (nothing is drawn), the real-number model, the controller's run through the OpenROAD flow, and the active-current bench's controller share. With the controller cosimulated as RTL, the whole chain converts within 1% of full scale at tt, ss and ff in runs by hand. With its gate netlist, whose decimator takes each Y one cycle late, the conversion at x = -0.8, tt fails. A conversion still costs about five times its CPU budget, and its transient needs step-control probes in the bench (section Whole-macro runs). `signoff/pending` lists every open item.
 
 | Item | Value |
 |---|---|
@@ -45,7 +45,7 @@ The SPICE top is `radzic` in spice/radzic.sp.
 | D0 to D16 | output | VDDD | DOUT[16:0], two's complement, x = DOUT / 32768, valid while DONE |
 | DONE, BUSY, OVR | output | VDDD | result valid, converting, code clipped or conversion ended by the watchdog |
 
-The host raises START, the macro wakes (2.2 to 2.8 us to the first cycle over the corners, bench wake) and converts, and DONE rises with the code. A 128-cycle conversion takes about 57 us at tt and 97 us at ss from START (the wake time plus 128 mean cycles of 430 to 450 ns at tt and 700 to 740 ns at ss). The host reads DOUT and lowers START, and DONE falls as the macro powers down.
+The host raises START, the macro wakes (2.2 to 2.8 us to the first cycle over the corners, bench wake) and converts, and DONE rises with the code. A 128-cycle conversion takes about 57 us at tt and 97 us at ss from START (the wake time plus 128 mean cycles of 430 to 450 ns at tt and 700 to 740 ns at ss). The host reads DOUT and lowers START, and DONE falls as the macro powers down. The sleep figures are for VDDA equal to VDDD. With VDDA above VDDD, PD and RST_INT reach the modulator at the VDDD level, and the VDDA current in sleep rises.
 
 The benches drive the pins as a board would: VIN from 1 kOhm with 2 pF of pad, VREF from 50 Ohm with 100 nF at the pin, CLK and START with 1 ns edges, and 50 fF on each output.
 
@@ -55,7 +55,7 @@ Every figure below comes from the schematic with the kit's devices, estimated wi
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| conv_typical, error at -0.8, 0 and +0.8 of FS | 1% of FS | -0.31%, -0.49%, -0.48% (met outside CI; a conversion costs 67 to 88 CPU min, so CI's 20-minute bench limit leaves the row pending) | | | conv by hand, commits 7ff9d86, 4701988, c4ca032 |
+| conv_typical, error at -0.8, 0 and +0.8 of FS | 1% of FS | -0.31%, -0.49%, -0.48% with the controller cosimulated as RTL; fails at -0.8 with the gate netlist (signoff/pending). A conversion costs 67 to 88 CPU min, so CI's 20-minute bench limit leaves the row unmeasured in CI | | | conv by hand, commits 7ff9d86, 4701988, c4ca032 |
 | conv_corners, error at +0.8 of FS (nominal devices, no mismatch yet) | 1% of FS | -0.48% | -0.50% | -0.69% | conv by hand, commit c4ca032 |
 | conv_out_of_range, VIN = 0.20 V and 0.90 V | DONE, OVR and a clipped code | 0.20 V: DONE and OVR at 10.1 us, code -36045; 0.90 V: DONE and OVR at 9.5 us, code +36045 | | | `signoff sim signoff/radzic.toml conv_range` |
 | conv_back_to_back (own, outside CI), x = +0.8 then -0.8 | 1% of FS | not run (two conversions, about 170 CPU min) | | | `make back2back` |
